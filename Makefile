@@ -1,9 +1,10 @@
 # arlet-duplex
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps check main test unit signoff clean
+.PHONY: all deps check main test unit signoff clean layout extracted coverage crossed bank-steps
 
 all: check
 
@@ -16,13 +17,41 @@ check:
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # the receiver at tt: best code, isolation, gain, noise figure and S11
-main: deps
+main: deps extracted
 	signoff sim signoff/arlet.toml rx_ac --corner tt
+
+# the balance network's GDS from Magic, with the resistor layers that Magic leaves out
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/balance_core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balance_core.tcl < /dev/null
+	$(PYTHON) layout/resistor_layers.py build/layout/balance_core_magic.gds build/layout/balance_core.gds
+
+# balance_core as it signs off: Magic's extraction with each RF switch as one device
+extracted: layout
+	signoff extract signoff/balance_core.toml balance_core -D view= --to build/extracted/magic
+	$(PYTHON) layout/rf_view.py spice/balance_core.spice build/extracted/magic/balance_core.spice build/extracted/balance_core_rf.spice
+
+# VSWR 1.3 coverage of the banks, a record too long for CI
+coverage: deps extracted
+	$(PYTHON) -m arlet.coverage
+
+# the banks' largest code step with the layout's route inductance added
+BANK_STEPS := signoff sim signoff/balance_core.toml core_bank --corner tt --schematic --out build/bank_steps
+bank-steps: deps layout
+	$(BANK_STEPS)
+	mkdir -p doc/records
+	$(PYTHON) -m arlet.banks build/bank_steps/spec/core_bank/tt build/layout/balance_core_routes.txt \
+		doc/records/bank_steps.rst "$(BANK_STEPS)"
+
+# each block's shortest benches at corners crossed outside the locked set
+crossed: deps extracted
+	$(PYTHON) -m arlet.crossed
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: deps

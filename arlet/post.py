@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from arlet.banks import bank_admittances, code_capacitances_ff, largest_step_lsb
 from arlet.codes import best_code, edge_lsb
 from arlet.envelope import final_level, peak_envelope, settling_time, sustained_oscillation
 from arlet.errors import MeasurementError
@@ -16,6 +17,7 @@ from arlet.loop import loop_gain, phase_margin_deg, unity_gain_frequency
 from arlet.rf import (edwards_sinsky_mu, noise_figure_db, reflection, relative_isolation_db,
                       transducer_gain_db, two_port_s)
 from arlet.spicedata import read_table
+from arlet.stress import highest_level_dbm, mos_devices, pair_peaks, worst_pair
 from arlet.tones import iip3_dbm, tone_amplitudes
 
 CODES = 256
@@ -24,6 +26,18 @@ R_ANT = 50.0
 R_TX = 25.0
 R_LOAD = 100.0
 CARRIER = 28e9
+
+# The hybrid splits the PA's power between ANT and BAL, so BAL has 3 dB less
+# available than the TX port. The TX port is rated at +10 dBm.
+R_BAL = 50.0
+TX_TO_BAL_DB = 3.0
+TX_RATING_DBM = 10.0
+PAIR_LIMIT_V = 1.6
+CORE_SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                              "spice", "balance_core.spice")
+# balance_core's ports as the bench connects them
+CORE_PORTS = {f"B{bit}": f"v(b{bit})" for bit in range(8)}
+CORE_PORTS["VDD12"] = "v(vdd12)"
 
 
 def _code_column(table, name="codes"):
@@ -36,7 +50,9 @@ def rx_ac(folder):
     noise = read_table(os.path.join(folder, "rx_ac_noise.txt"), rows=1)
 
     codes = _code_column(codes_table)
-    iso = relative_isolation_db(codes_table["vrx_ant"], codes_table["vrx_tx"], 1.0, R_ANT, 1.0, R_TX)
+    # the antenna's available power comes from its own resistance
+    r_ant = np.real(codes_table["ant_resistance"])
+    iso = relative_isolation_db(codes_table["vrx_ant"], codes_table["vrx_tx"], 1.0, r_ant, 1.0, R_TX)
     best = best_code(codes, iso)
 
     # the deck chose its code for the noise and S11 runs; it must be ours
@@ -183,8 +199,83 @@ def rx_ip3(folder):
     }
 
 
+def _core_waveforms(table, rows):
+    voltage = {"VSS": 0.0}
+    for net, column in CORE_PORTS.items():
+        voltage[net] = np.real(table[column][rows])
+    prefix = "v(xdut.xcore."
+    for column in table:
+        if column.lower().startswith(prefix):
+            voltage[column[len(prefix):-1]] = np.real(table[column][rows])
+    return voltage
+
+
+def bank_stress(folder):
+    codes_table = read_table(os.path.join(folder, "bank_stress_codes.txt"), rows=CODES)
+    transients = read_table(os.path.join(folder, "bank_stress_tran.txt"), min_rows=100)
+
+    codes = _code_column(codes_table)
+    gamma = reflection(codes_table["v(bal)"], codes_table["current"], R_BAL)
+    matched = best_code(codes, -np.abs(gamma))
+
+    runs = _code_column(transients)
+    drives = np.real(transients["drives"])
+    deck_codes = list(dict.fromkeys(runs))
+    if len(deck_codes) != 2 or deck_codes[1] != 0:
+        raise MeasurementError(f"expected runs at the 50 ohm code and at code 0, found codes {deck_codes}")
+    if deck_codes[0] != matched:
+        raise MeasurementError(f"the deck stressed code {deck_codes[0]}, but code {matched} reflects least")
+
+    devices = mos_devices(CORE_SCHEMATIC, "balance_core")
+    rating_bal = TX_RATING_DBM - TX_TO_BAL_DB
+    figures = {"code": matched, "gamma_code": float(np.abs(gamma[codes == matched][0]))}
+    worst = {}
+    notes = []
+    highest = []
+    for code, label in ((matched, "code"), (0, "off")):
+        levels = sorted(set(drives[runs == code]))
+        if rating_bal not in levels:
+            raise MeasurementError(f"no run at {rating_bal:g} dBm at code {code}")
+        level_peaks = []
+        for level in levels:
+            rows = (runs == code) & (drives == level)
+            if np.count_nonzero(rows) < 100:
+                raise MeasurementError(f"the run at {level:g} dBm at code {code} has too few points")
+            peak = worst_pair(pair_peaks(devices, _core_waveforms(transients, rows)))
+            level_peaks.append(peak)
+            if level == rating_bal:
+                worst[label] = peak
+        level_max, bracketed = highest_level_dbm(levels, [peak[0] for peak in level_peaks], PAIR_LIMIT_V)
+        first_beyond = next((peak for peak in level_peaks if peak[0] > PAIR_LIMIT_V), level_peaks[-1])
+        highest.append((level_max + TX_TO_BAL_DB, bracketed, code, first_beyond))
+        figures[f"vpair_{label}_v"] = worst[label][0]
+
+    figures["vpair_max_v"] = max(worst["code"][0], worst["off"][0])
+    tx_max, bracketed, code, limiting = min(highest, key=lambda item: item[0])
+    figures["tx_max_dbm"] = tx_max
+    for label, (peak, name, (first, second)) in worst.items():
+        notes.append(f"at +{TX_RATING_DBM:g} dBm TX, code {matched if label == 'code' else 0}: "
+                     f"largest pair {peak:.3f} V, {name} {first} to {second}")
+    bound = "" if bracketed else ", the top of the sweep"
+    notes.append(f"highest TX power within {PAIR_LIMIT_V:g} V: {tx_max:.2f} dBm{bound}, "
+                 f"limited by {limiting[1]} {limiting[2][0]} to {limiting[2][1]} at code {code}")
+    figures["notes"] = notes
+    return figures
+
+
+def core_bank(folder):
+    table = read_table(os.path.join(folder, "core_bank_bits.txt"), rows=10)
+    figures = {}
+    for bank in (1, 2):
+        step, code = largest_step_lsb(code_capacitances_ff(*bank_admittances(table, bank)))
+        figures[f"c{bank}_step_max_lsb"] = step
+        figures[f"c{bank}_step_max_code"] = code
+    return figures
+
+
 BENCHES = {"rx_ac": rx_ac, "rx_stab": rx_stab, "rx_settle": rx_settle,
-           "bias_loop": bias_loop, "rx_ip3": rx_ip3}
+           "bias_loop": bias_loop, "rx_ip3": rx_ip3, "bank_stress": bank_stress,
+           "core_bank": core_bank}
 
 
 def main(argv):
@@ -200,6 +291,8 @@ def main(argv):
     except MeasurementError as error:
         print(f"arlet.post {argv[1]}: {error}", file=sys.stderr)
         return 1
+    for note in figures.pop("notes", []):
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -3,7 +3,7 @@ balance_core bank admittance at 28 GHz
 * termination, and the C2 bank as the voltage on TERM for 1 A into it. Iterm also
 * sets 10 mV DC on TERM, which gives rterm_ohm.
 xcore BAL TERM b0 b1 b2 b3 b4 b5 b6 b7 vdd12 0 balance_core
-Vvdd12 vdd12 0 {vdd12}
+Vvdd12 vdd12 0 {vdd}
 Vbal BAL 0 dc 0 ac 1
 Iterm 0 TERM dc 0.2m ac 0
 
@@ -27,6 +27,9 @@ Rcode7 code7 b7 1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
 let omega = 2*pi*28e9
 
 op
@@ -39,11 +42,12 @@ let high = v(vdd12)
 set high = "$&high"
 
 * All bits off. Each plot keeps the top-node voltages, per volt on the bank node,
-* for the bit figures below.
+* for the bit figures below. core_bank_bits.txt takes each bank's all-off
+* admittance (bit -1) and each bit's on and off admittance.
 ac lin 1 28e9 28e9
 set offplot1 = $curplot
 let ybank = -i(vbal)
-let utop0 = v(xcore.upper0)
+let utop0 = v(xcore.drain0)
 let utop1 = v(xcore.drain1)
 let utop2 = v(xcore.drain2)
 let utop3 = v(xcore.drain3)
@@ -51,12 +55,17 @@ let c1_off_ff = imag(ybank)/omega*1e15
 let c1_off_q = imag(ybank)/real(ybank)
 echo "c1_off_ff = $&c1_off_ff"
 echo "c1_off_q = $&c1_off_q"
+let banks = 0*real(ybank) + 1
+let bits = 0*real(ybank) - 1
+let yon = ybank
+let yoff = ybank
+wrdata core_bank_bits.txt banks bits yon yoff
 alter vbal acmag = 0
 alter iterm acmag = 1
 ac lin 1 28e9 28e9
 set offplot2 = $curplot
 let ybank = 1/v(TERM) - 1/$rterm
-let utop0 = v(xcore.upper4)/v(TERM)
+let utop0 = v(xcore.drain4)/v(TERM)
 let utop1 = v(xcore.drain5)/v(TERM)
 let utop2 = v(xcore.drain6)/v(TERM)
 let utop3 = v(xcore.drain7)/v(TERM)
@@ -64,6 +73,11 @@ let c2_off_ff = imag(ybank)/omega*1e15
 let c2_off_q = imag(ybank)/real(ybank)
 echo "c2_off_ff = $&c2_off_ff"
 echo "c2_off_q = $&c2_off_q"
+let banks = 0*real(ybank) + 2
+let bits = 0*real(ybank) - 1
+let yon = ybank
+let yoff = ybank
+wrdata core_bank_bits.txt banks bits yon yoff
 alter vbal acmag = 1
 alter iterm acmag = 0
 set ratios1 = ( )
@@ -74,16 +88,12 @@ set qs = ( )
 * (1 - u) times the MIM admittance, where u is the voltage under the MIM per volt
 * on the bank node. The bank step divided by the change of u gives that admittance,
 * and so each bit's on and off admittance follows exactly. The node under the top
-* MIM is upper0 and upper4 for bit 0 and the switch drain for the others.
+* MIM is the switch drain.
 foreach bit 0 1 2 3
   let upper = $bit + 4
   set upper = "$&upper"
   set top1 = drain$bit
   set top2 = drain$upper
-  if $bit = 0
-    set top1 = upper0
-    set top2 = upper4
-  end
   alter vcode$bit dc = $high
   alter vcode$upper dc = $high
   op
@@ -102,6 +112,9 @@ foreach bit 0 1 2 3
   echo "c1_b{$bit}_off_ff = $&coff"
   echo "c1_b{$bit}_ratio = $&ratio"
   echo "c1_b{$bit}_q_on = $&qon"
+  let banks = 0*real(yon) + 1
+  let bits = 0*real(yon) + $bit
+  wrdata core_bank_bits.txt banks bits yon yoff
   set ratios1 = ( $ratios1 $&ratio )
   set qs = ( $qs $&qon )
 
@@ -121,6 +134,9 @@ foreach bit 0 1 2 3
   echo "c2_b{$bit}_off_ff = $&coff"
   echo "c2_b{$bit}_ratio = $&ratio"
   echo "c2_b{$bit}_q_on = $&qon"
+  let banks = 0*real(yon) + 2
+  let bits = 0*real(yon) + $bit
+  wrdata core_bank_bits.txt banks bits yon yoff
   set ratios2 = ( $ratios2 $&ratio )
   set qs = ( $qs $&qon )
 

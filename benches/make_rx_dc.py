@@ -74,7 +74,9 @@ def main():
              ".param tx_ac=0 tx_amplitude=0 tx_frequency=28e9",
              ".include benches/sources.spice",
              "Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx",
-             "", ".control", "option method=gear", "",
+             "", ".control",
+             "* charge tolerance as in rx_pd.sp, for the RF switches' internal charge",
+             "option method=gear chgtol=3e-14", "",
              "* biased: PD is low at the operating point", "op",
              f"let vce = vector({len(devices)})"]
     for index, (probe, collector, emitter) in enumerate(devices):

@@ -40,9 +40,10 @@ while code < 256
   alter vtx acmag = 1
   ac lin 1 28e9 28e9
   let codes = 0*real(frequency) + code
+  let ant_resistance = 0*real(frequency) + const.antenna_resistance
   let vrx_ant = {$ant_plot}.ant_rx
   let vrx_tx = v(xdut.xrx.rxp) - v(xdut.xrx.rxn)
-  wrdata rx_ac_codes.txt codes vrx_ant vrx_tx
+  wrdata rx_ac_codes.txt codes ant_resistance vrx_ant vrx_tx
   let iso = db(vrx_ant/vrx_tx) + 10*log10(2)
   set tx_plot = $curplot
   setplot const

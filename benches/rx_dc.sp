@@ -8,7 +8,8 @@ arlet-duplex rx_dc: every HBT's Vce and current, biased and in power-down
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 
 .control
-option method=gear
+* charge tolerance as in rx_pd.sp, for the RF switches' internal charge
+option method=gear chgtol=3e-14
 
 * biased: PD is low at the operating point
 op
@@ -53,7 +54,7 @@ let vce[7] = this
 let current = @q.xdut.xrx.xbuffer.xq8.qnpn13g2[ic] * 1e3
 echo "vce_xbuffer_xq8_v = $&this"
 echo "ic_xbuffer_xq8_ma = $&current"
-let this = v(iref) - v(xdut.xrx.xbias.reference_emitter)
+let this = v(xdut.xrx.xbias.reference) - v(xdut.xrx.xbias.reference_emitter)
 let vce[8] = this
 let current = @q.xdut.xrx.xbias.xqreference.qnpn13g2[ic] * 1e3
 echo "vce_xbias_xqreference_v = $&this"
@@ -154,7 +155,7 @@ meas tran this_end find this at=99n
 if this_end > worst
   let worst = this_end
 end
-let this = v(iref) - v(xdut.xrx.xbias.reference_emitter)
+let this = v(xdut.xrx.xbias.reference) - v(xdut.xrx.xbias.reference_emitter)
 meas tran this_end find this at=99n
 if this_end > worst
   let worst = this_end

@@ -6,15 +6,15 @@ arlet-duplex rx_power: active power with power-down low
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 
 .control
-option method=gear
+* charge tolerance as in rx_pd.sp, for the RF switches' internal charge
+option method=gear chgtol=3e-14
 tran 20p 20n
 let power_vdd = -v(vdd)*i(vdd)
 let power_vdd12 = -v(vdd12)*i(vdd12)
 meas tran p_vdd avg power_vdd from=10n to=20n
 meas tran p_vdd12 avg power_vdd12 from=10n to=20n
-meas tran v_supply avg v(vdd) from=10n to=20n
-* the reference current is drawn from VDD by its generator
-let power = (p_vdd + p_vdd12 + v_supply * 100u) * 1e3
+* the reference generator is fed from VDD, so I(Vdd) counts the reference current
+let power = (p_vdd + p_vdd12) * 1e3
 echo "power_mw = $&power"
 .endc
 .end

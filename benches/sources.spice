@@ -7,9 +7,29 @@ Vdd vdd 0 {vdd}
 Vdd12 vdd12 0 {vdd12}
 
 * antenna, noiseless so that .noise refers the output to a 290 K source
+* antenna = 0 is 50 ohm, and 1 to 8 are antennas 45 degrees apart on the VSWR
+* 1.3 circle at 28 GHz, a series resistor with an inductor or a capacitor. 1 Mohm
+* across the capacitor keeps a DC path at ANT. A 50 ohm antenna has no series
+* element at all, because a vanishing one rings at terahertz in a transient.
+.param antenna = 0
+.param antenna_gamma = {antenna > 0 ? 0.13 : 0}
+.param antenna_angle = {(antenna - 1) * 3.14159265 / 4}
+.param antenna_scale = {1 - 2 * antenna_gamma * cos(antenna_angle) + antenna_gamma * antenna_gamma}
+.param antenna_resistance = {50 * (1 - antenna_gamma * antenna_gamma) / antenna_scale}
+.param antenna_reactance = {100 * antenna_gamma * sin(antenna_angle) / antenna_scale}
+.param antenna_omega = {2 * 3.14159265 * 28e9}
+.csparam antenna_resistance = {antenna_resistance}
 Vant ant_source ant_second dc 0 ac {ant_ac} sin(0 {ant_amplitude} {ant_frequency})
 Vant_second ant_second 0 dc 0 sin(0 {second_amplitude} {second_frequency})
-Rant ant_source ant 50 noisy=0
+Rant ant_source ant_series {antenna_resistance} noisy=0
+.if (antenna_reactance > 0.01)
+Lant ant_series ant {antenna_reactance / antenna_omega}
+.elseif (antenna_reactance < -0.01)
+Cant ant_series ant {-1 / (antenna_omega * antenna_reactance)}
+Rant_dc ant_series ant 1meg noisy=0
+.else
+Vant_series ant_series ant 0
+.endif
 
 * power amplifier
 Vtx tx_source 0 dc 0 ac {tx_ac} sin(0 {tx_amplitude} {tx_frequency})
@@ -20,9 +40,12 @@ Rload outp outn 100 noisy=0
 Cload_p outp 0 20f
 Cload_n outn 0 20f
 
-* reference current from a 1 Mohm source
-Iref 0 iref 100u
-Riref iref 0 1meg
+* reference current from VDD, 1 Mohm output resistance
+* The current falls smoothly to zero as the pin rises to VDD, so that the
+* generator draws nothing at compliance when the receiver opens IREF.
+.param reference_current = 100u
+Breference vdd iref i = {reference_current} * tanh((v(vdd) - v(iref)) / 0.03)
+Rreference iref vdd 1meg
 
 * power-down through 1 kohm with 100 ps edges
 Vpd pd_source 0 pulse({pd_start} {pd_end} {pd_delay} 100p 100p 1 2)

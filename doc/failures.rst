@@ -70,3 +70,25 @@ gear integration at 1 ps steps (36 a carrier cycle) damps the two paths
 unequally by more than that. Trapezoidal integration at 0.25 ps gives 0.0228
 V/V against 0.0231 V/V in AC. The bench now runs trapezoidal at 0.25 ps. The
 envelope and gain benches keep gear, where the error is below 0.1 dB.
+
+Reference current burned in power-down
+--------------------------------------
+
+In the first cut, XMoff_reference shorted the IREF pin to VSS in power-down,
+so the 100 uA reference kept flowing. ``rx_pd`` did not count it, because it
+fed the pin from a current source returned to ground, and ``rx_power`` added
+the reference to VDD by hand. The design review found the reference burned in
+power-down. With the switch put back on the pin (the planted fault
+``fault_powerdown_switch``), ``rx_pd`` reads about 102 uA at every corner
+against the 10 uA limit. We now open the reference branch in power-down. A
+series hv switch, on while the receiver runs, joins IREF to the reference
+diode, and XMoff_reference holds the mirror bases at VSS. The bench's generator
+is fed from VDD and its current falls to zero as the pin rises to VDD, so
+I(Vdd) counts the reference in both benches. ``rx_pd`` now starts biased and
+enters power-down at 20 ns, and it reports whether the start latch is armed
+again at the end.
+
+ngspice's ``meas`` does not fail on a window past the last time point. It
+averages what data there is, and over a window wholly past the end it returns
+zero, which would read as a passing power-down current if the transient stopped
+early. ``rx_pd`` prints its figures only when the transient reached its end.

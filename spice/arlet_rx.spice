@@ -1,5 +1,15 @@
 * arlet-duplex receiver top level
 
+* The drawn core with Lser between its banks. Magic extracts no inductance, so
+* the strips inside the core from BAL and TERM to their bits are carried here
+* from the layout's estimates.
+.subckt balance_network BAL B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS
+Xstrip_bal BAL BAL_CORE inductor l=8.3p $ BAL strip, make layout checks this estimate
+Xlser BAL TERM_OUTER inductor l=190p $ with the TERM strip 199 pH, codes inside both banks
+Xstrip_term TERM_OUTER TERM_CORE inductor l=8.6p $ TERM strip, make layout checks this estimate
+Xcore BAL_CORE TERM_CORE B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS balance_core
+.ends balance_network
+
 * The receiver with the replica's centre-tap sense brought out as CTS, so that
 * the loop-gain bench can break the bias loop there.
 .subckt receiver TX ANT OUTP OUTN B0 B1 B2 B3 B4 B5 B6 B7 PD IREF CT CTS VDD VDD12 VSS
@@ -8,9 +18,7 @@ XC_ant ANT HA cap_cmim w=8.5u l=8.5u $ 110 fF, fitted with the windings for leas
 XC_bal BAL HB cap_cmim w=8.5u l=8.5u $ mirror of XC_ant
 Xhybrid HA HB TX RXP RXN CT hybrid lp=215p ls=300p $ 4.0 dB ANT to LNA input, S11 under -12 dB
 
-* balance network, Lser between the banks
-Xcore BAL TERM B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS balance_core
-Xlser BAL TERM inductor l=190p $ mid-range of 180 to 200 pH, best code mid-bank
+Xbalance BAL B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS balance_network
 
 * LNA with its degeneration and tank
 Xlna RXP RXN EP EN CP CN VCAS VDD VSS lna

@@ -2,12 +2,15 @@
 .subckt bias IREF PD CT CTS VCAS VSINK VDD VDD12 VSS
 
 * reference and npn mirrors, all at 25 uA per unit
-XQreference IREF IREF reference_emitter VSS npn13G2 Nx=4 selft={selft} $ IREF diode
+* The series switch's source sits at the reference level, about 1 V, so at ss
+* and -20 C the body effect leaves its gate only about 0.4 V of overdrive.
+XMreference_switch IREF running reference VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=6.8p ad=8.5p ps=42u pd=52u $ opens IREF in power-down, 20 mV drop at ss and -20 C
+XQreference reference reference reference_emitter VSS npn13G2 Nx=4 selft={selft} $ reference diode
 XRreference reference_emitter VSS VSS rppd w=1u l=7.42u $ 0.2 V degeneration
-XQreplica_rail replica_rail_drop IREF replica_rail_emitter VSS npn13G2 Nx=2 selft={selft} $ 50 uA into replica rail
+XQreplica_rail replica_rail_drop reference replica_rail_emitter VSS npn13G2 Nx=2 selft={selft} $ 50 uA into replica rail
 XRreplica_rail_emitter replica_rail_emitter VSS VSS rppd w=1u l=15.1u $ 0.2 V degeneration
 XRreplica_rail_drop replica_rail replica_rail_drop VSS rppd w=1u l=19u $ limits mirror Vce
-XQsink_rail sink_rail_drop IREF sink_rail_emitter VSS npn13G2 Nx=2 selft={selft} $ 50 uA into sink rail
+XQsink_rail sink_rail_drop reference sink_rail_emitter VSS npn13G2 Nx=2 selft={selft} $ 50 uA into sink rail
 XRsink_rail_emitter sink_rail_emitter VSS VSS rppd w=1u l=15.1u $ 0.2 V degeneration
 XRsink_rail_drop sink_rail sink_rail_drop VSS rppd w=0.5u l=22.8u $ limits mirror Vce
 
@@ -63,7 +66,7 @@ XMpowered_down_pmos powered_down running VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 a
 XMpowered_down_nmos powered_down running VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ switch driver
 
 * power-down switches
-XMoff_reference IREF powered_down VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u $ shunts IREF
+XMoff_reference reference powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds mirror bases
 XMoff_centre_tap CT powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ grounds CT
 XMoff_sense CTS powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds replica base
 XMoff_cascode VCAS powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ grounds VCAS

@@ -22,12 +22,13 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def rx_ac_folder(tmp_path, deck_code, best=166):
+def rx_ac_folder(tmp_path, deck_code, best=166, antenna_ohm=50.0):
     codes = np.arange(256.0)
     vrx_tx = np.full(256, 0.1 + 0j)
     vrx_tx[best] = 0.001
     write_table(tmp_path / "rx_ac_codes.txt",
                 [("frequency", np.full(256, 28e9)), ("codes", codes),
+                 ("ant_resistance", np.full(256, antenna_ohm)),
                  ("vrx_ant", np.full(256, 1.0 + 0j)), ("vrx_tx", vrx_tx)])
     frequency = np.linspace(27e9, 29e9, 5)
     # 0.5 V over 10 mA is 50 ohm, except the first point, where Gamma is 0.1
@@ -52,6 +53,12 @@ def test_rx_ac_figures(tmp_path):
     # 2 V into 100 ohm from a 1 V source behind 50 ohm: 10 log(0.02 / 0.0025)
     assert figures["gain_db"] == pytest.approx(10 * np.log10(8), abs=1e-3)
     assert figures["s11_db"] == pytest.approx(-20, abs=1e-3)
+
+
+def test_rx_ac_isolation_takes_the_antenna_resistance(tmp_path):
+    # a 100 ohm antenna has half the available power of 50 ohm for the same EMF
+    figures = post.rx_ac(rx_ac_folder(tmp_path, 166, antenna_ohm=100.0))
+    assert figures["iso_db"] == pytest.approx(60 + 10 * np.log10(4), abs=1e-3)
 
 
 def test_rx_ac_refuses_a_deck_at_another_code(tmp_path):

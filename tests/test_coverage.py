@@ -1,0 +1,24 @@
+import pytest
+
+from arlet.coverage import antenna_impedance, edge_needed, verdict
+
+
+def test_antennas_on_the_circle():
+    assert antenna_impedance(0) == 50
+    # 0 degrees is the highest resistance, 180 degrees the lowest
+    assert antenna_impedance(1) == pytest.approx(50 * 1.13 / 0.87)
+    assert antenna_impedance(5) == pytest.approx(50 * 0.87 / 1.13)
+    # 90 degrees is inductive, 270 degrees capacitive
+    assert antenna_impedance(3).imag > 0 > antenna_impedance(7).imag
+    for antenna in range(1, 9):
+        gamma = (antenna_impedance(antenna) - 50) / (antenna_impedance(antenna) + 50)
+        assert abs(gamma) == pytest.approx(0.13)
+
+
+def test_edge_rule():
+    assert edge_needed(0) == 2
+    assert verdict(0, {"edge_lsb": 1}) == "missed"
+    assert verdict(0, {"edge_lsb": 2}) == "met"
+    assert verdict(3, {"edge_lsb": 1}) == "met"
+    assert verdict(3, {"edge_lsb": 0}) == "missed"
+    assert verdict(3, None) == "no result"
