@@ -115,7 +115,10 @@ def write_record(path, folder, routes_path, command):
              "schematic at tt::", "", f"    {command}", "",
              "Each bit's route estimate from ``make layout`` is added in series with that",
              "bit's branch, which is exact for branches in parallel at the bank node. The",
-             "largest step between adjacent codes is given in units of the bank's mean step.", "",
+             "largest step between adjacent codes is given in units of the bank's mean step.",
+             "The route estimates were, for bits 0 to 3 of each bank, "
+             + "; ".join(", ".join(f"{value * 1e12:.1f}" for value in bank) + " pH"
+                         for bank in read_routes(routes_path)) + ".", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Bank", "     - Routes", "     - Mean step (fF)", "     - Largest step (LSB)",
              "     - From code"]

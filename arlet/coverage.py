@@ -2,9 +2,9 @@
 
     python3 -m arlet.coverage [-j CORES]
 
-Runs rx_ac at tt, ss_cold and ss_hot for a 50 ohm antenna and for eight
-antennas 45 degrees apart on the VSWR 1.3 circle, and writes
-doc/records/coverage.rst with every result, misses included. The antenna is
+Runs rx_ac at tt, ss_cold and ss_hot for eight antennas 45 degrees apart on
+the VSWR 1.3 circle, and writes doc/records/coverage.rst with every result,
+misses included. The 50 ohm antenna is the sign-off run's own rx_ac. The antenna is
 the parameter antenna of benches/sources.spice (0 to 8). ngspice keeps the last
 definition of a parameter, so each antenna gets a copy of rx_ac.sp under
 build/coverage that sets it after the include, and a configuration there adds
@@ -25,8 +25,9 @@ from arlet.post import rx_ac
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/arlet.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot")
-ANTENNAS = range(9)
+ANTENNAS = range(1, 9)
 REFLECTION = 0.13
+EDGE_NEEDED = 1
 OUT = os.path.join("build", "coverage")
 RECORD = os.path.join("doc", "records", "coverage.rst")
 
@@ -37,11 +38,6 @@ def antenna_impedance(antenna):
         return 50.0 + 0j
     gamma = REFLECTION * np.exp(1j * np.pi / 4 * (antenna - 1))
     return complex(50 * (1 + gamma) / (1 - gamma))
-
-
-def edge_needed(antenna):
-    """Least distance from a bank end: 2 LSB for 50 ohm, 1 LSB on the circle."""
-    return 2 if antenna == 0 else 1
 
 
 def bench(antenna):
@@ -100,32 +96,32 @@ def results():
     return rows
 
 
-def verdict(antenna, figures):
+def verdict(figures):
     if figures is None:
         return "no result"
-    return "met" if figures["edge_lsb"] >= edge_needed(antenna) else "missed"
+    return "met" if figures["edge_lsb"] >= EDGE_NEEDED else "missed"
 
 
 def table(rows):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Antenna (ohm)", "     - Isolation (dB)",
-             "     - Code (C1, C2)", "     - Edge (LSB)", "     - Needed (LSB)", "     - Result"]
+             "     - Code (C1, C2)", "     - Edge (LSB)", "     - Result"]
     for corner, antenna, figures, error in rows:
         impedance = antenna_impedance(antenna)
         name = f"{impedance.real:.1f} {'+' if impedance.imag >= 0 else '-'} j{abs(impedance.imag):.1f}"
         if figures is None:
-            cells = ["", "", "", str(edge_needed(antenna)), f"no result: {error}"]
+            cells = ["", "", "", f"no result: {error}"]
         else:
             bank1, bank2 = bank_values(figures["code"])
             cells = [f"{figures['iso_db']:.1f}", f"{figures['code']} ({bank1}, {bank2})",
-                     str(figures["edge_lsb"]), str(edge_needed(antenna)), verdict(antenna, figures)]
+                     str(figures["edge_lsb"]), verdict(figures)]
         lines.append(f"   * - {corner}")
         lines += [f"     - {cell}" for cell in [name] + cells]
     return lines
 
 
 def write_record(command, summary, rows):
-    missed = [row for row in rows if verdict(row[1], row[2]) != "met"]
+    missed = [row for row in rows if verdict(row[2]) != "met"]
     text = ["Coverage of the VSWR 1.3 circle", "===============================", "",
             "Written by ``make coverage`` (``arlet/coverage.py``). The run was::", "",
             f"    {command}", "",
@@ -134,7 +130,7 @@ def write_record(command, summary, rows):
             "impedance at 28 GHz, with 1 Mohm across a series capacitor. Isolation is read",
             "at the best of all 256 codes, with the antenna's available power taken from its",
             "own resistance. The best code must lie at least one LSB inside both ends of both",
-            "banks on the circle, and two for the 50 ohm antenna.", "",
+            "banks.", "",
             *table(rows), "",
             f"{len(rows) - len(missed)} of {len(rows)} cases met, {len(missed)} missed or gave no result.", ""]
     path = os.path.join(ROOT, RECORD)

@@ -12,6 +12,7 @@ they are.
 import argparse
 import csv
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -33,11 +34,19 @@ def corners(config):
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
+def limits_of(config):
+    """The rows of the limits file that a crossed configuration's sign-off one includes."""
+    for path, limits_path, _ in RUNS:
+        if path == config:
+            return limits([limits_path])
+    raise MeasurementError(f"{config} is not a crossed configuration")
+
+
 def limits(paths):
     rows = {}
     for path in paths:
         with open(os.path.join(ROOT, path), "rb") as handle:
-            for spec in tomllib.load(handle)["spec"]:
+            for spec in tomllib.load(handle).get("spec", []):
                 rows[spec["name"]] = spec
     with open(os.path.join(ROOT, "signoff", "balance_core.toml"), "rb") as handle:
         for spec in tomllib.load(handle).get("spec", []):
@@ -74,7 +83,57 @@ def simulate(config, benches, cores, out):
     if not summary or not os.path.exists(values):
         raise MeasurementError(f"signoff sim on {config} ended without its results")
     with open(values) as handle:
-        return " ".join(command), summary[-1], list(csv.DictReader(handle))
+        rows = list(csv.DictReader(handle))
+    return " ".join(command), summary[-1], rows + missing_values(config, benches, rows, result.stdout, out)
+
+
+def missing_values(config, benches, rows, output, out):
+    """A "no value" row for each row and corner that gave none, with signoff's reason.
+
+    values.csv holds only the runs that gave a value, so a run that failed
+    would otherwise drop out of the record unseen.
+    """
+    reasons = dict(re.findall(r"^row (\S+), not measured: (.*)$", output, re.M))
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        own = tomllib.load(handle).get("spec", [])
+    missing = []
+    for spec in list(limits_of(config).values()) + own:
+        bench, figure = spec["figure"].split(".")
+        if bench not in benches:
+            continue
+        for corner in corners(config):
+            if any(row["row"] == spec["name"] and row["where"].split()[0] == corner for row in rows):
+                continue
+            # signoff leaves a row out of values.csv when any of its runs failed,
+            # so the runs that did give a value are read from their own output
+            printed = printed_value(out, bench, corner, figure)
+            value = printed if printed is not None else run_error(out, bench, corner) or reasons.get(
+                spec["name"], "no value printed")
+            missing.append({"row": spec["name"], "where": corner, "unit": spec.get("unit", ""),
+                            "netlist": "" if printed is None else "run output", "value": value})
+    return missing
+
+
+def run_error(out, bench, corner):
+    """The first error line of a run's ngspice log, or None."""
+    path = os.path.join(ROOT, out, "spec", bench, corner, "run.log")
+    if not os.path.exists(path):
+        return None
+    with open(path) as handle:
+        errors = [line.strip() for line in handle if line.startswith("Error:")]
+    return f"ngspice: {errors[0]} (spec/{bench}/{corner}/run.log)" if errors else None
+
+
+def printed_value(out, bench, corner, figure):
+    """The figure a run printed in its post script's or deck's output, or None."""
+    for log in ("post.log", "run.log"):
+        path = os.path.join(ROOT, out, "spec", bench, corner, log)
+        if os.path.exists(path):
+            with open(path) as handle:
+                found = re.findall(rf"^{re.escape(figure)} = (\S+)$", handle.read(), re.M)
+            if found:
+                return found[-1]
+    return None
 
 
 def write_record(runs, specs):

@@ -10,7 +10,7 @@ Vdd12 vdd12 0 {vdd12}
 * antenna = 0 is 50 ohm, and 1 to 8 are antennas 45 degrees apart on the VSWR
 * 1.3 circle at 28 GHz, a series resistor with an inductor or a capacitor. 1 Mohm
 * across the capacitor keeps a DC path at ANT. A 50 ohm antenna has no series
-* element at all, because a vanishing one rings at terahertz in a transient.
+* element at all, because a vanishing one would resonate near 1 THz.
 .param antenna = 0
 .param antenna_gamma = {antenna > 0 ? 0.13 : 0}
 .param antenna_angle = {(antenna - 1) * 3.14159265 / 4}

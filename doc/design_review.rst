@@ -133,3 +133,152 @@ figure is then in ``signoff/pending``.
        oscillation of V(OUTP) + V(OUTN).
      - ``rx_stab`` (``cm_inverse_reflection_min``) and ``rx_settle``
        (``cm_peak_mv``).
+
+Review of the first build
+-------------------------
+
+The first build (every block on transistors, the balance network still a
+schematic) was reviewed as netlists, benches and run folders, with held-out runs
+and single-device runs of the kit's models. Its findings are D1 to D8. The
+figures below name their run. "Extracted" means the project's extracted view of
+balance_core (``make extracted``), which keeps Magic's capacitance and gives each
+RF switch back its finger count, rfmode = 1 and pre_layout = 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Magic writes each switch finger as a plain sg13_lv_nmos. The review
+       measured one bit-3 switch, off, at tt and 28 GHz, at 76 fF and a Q of 254
+       so written, against 58 fF and a Q of 3.4 with rfmode = 1, so the isolation
+       rows would judge a nearly lossless bank.
+     - serious
+     - ``layout/rf_view.py`` merges Magic's fingers of each RF switch back into one
+       device with ng fingers, rfmode = 1 and pre_layout = 0, keeping every
+       extracted capacitor. Both configurations sign off that view
+       (``extracted`` in ``signoff/arlet.toml`` and ``signoff/balance_core.toml``).
+     - ``benches/core_bank.sp`` at tt (``signoff sim signoff/balance_core.toml
+       core_bank --corner tt``, with and without ``--schematic``). The table
+       after this one gives each bit. The all-off C1 bank reads 75.5 fF on the
+       schematic and 126.8 fF extracted, the all-off C2 bank 112.6 and 180.5 fF.
+   * - D2
+     - Magic extracts no inductance. 50 pH in series with a 300 fF bit makes it
+       act as 560 fF. The first drawing's strips estimated 45 and 53 pH.
+     - serious
+     - Each strip is fed at its middle, with the two largest bits beside the pin,
+       so the strips estimate 8.3 pH (BAL) and 8.6 pH (TERM). The top level
+       carries them as lumped inductors, and ``make layout`` stops if
+       ``spice/arlet_rx.spice`` carries other values or a bit's route passes a
+       quarter C1 LSB. Lser went to 190 pH.
+     - ``make layout`` prints every estimate (routes 7.4, 5.0, 15.9 and 3.8 pH for
+       bits 0 to 3 against limits of 269, 67, 16.8 and 4.2 pH).
+       ``doc/records/bank_steps.rst`` (``make bank-steps``, schematic, tt): with
+       the routes the largest step between adjacent codes is 1.21 LSB in each
+       bank.
+   * - D3
+     - Off lv switches biased at 1.2 V leave the kit's 1.6 V on the drain-to-body
+       pair above about +7 dBm at the TX port. Stacking does not relieve that
+       pair.
+     - serious
+     - Off drains and sources sit at two thirds of VDD12 (off_level). The TX port
+       is rated at +10 dBm. The thesis "Ka-band Full Duplex System with
+       Electrical Balance Duplexer" aims at +15 dBm (Section 3.2), which the drain-
+       to-body pair does not allow with one switch to VSS.
+     - ``bank_stress`` (row ``bank_stress``, signoff/balance_core.toml, extracted):
+       1.416, 1.373, 1.377 and 1.439 V at tt, ss_cold, ss_hot and ff_cold, and the
+       highest TX power within 1.6 V is 12.3, 12.8, 12.8 and 12.1 dBm, limited by
+       XSW3's drain to body at the 50 ohm code.
+   * - D4
+     - In power-down XMoff_reference shorted the 100 uA reference to VSS, and
+       rx_pd did not count it.
+     - serious
+     - The reference reaches the reference diode through a series hv switch that
+       opens in power-down, and XMoff_reference holds the mirror bases at VSS.
+       The benches' generator is fed from VDD with its 1 Mohm returned to VDD,
+       and rx_pd starts biased.
+     - ``rx_pd`` (row ``powerdown_current``) and ``fault_powerdown_switch``, which
+       puts the switch back on the pin and reads about 102 uA.
+   * - D5
+     - In power-down the cascodes hold 2.85 to 3.0 V and several bias-cell HBTs
+       2.2 to 2.6 V, over the open-base vce_max of 1.6 V.
+     - minor
+     - The next work states the power-down criterion (collector-base voltage
+       against vbc_max, no node below VSS) and prints it in rx_dc.
+     - Open. ``rx_dc`` prints vce_pd_max_v as a record.
+   * - D6
+     - bias_stability covers only the CT loop.
+     - minor
+     - The next work adds the VSINK loop to bias_loop.
+     - Open.
+   * - D7
+     - The C2 bank reaches its end for antennas above 50 ohm.
+     - minor
+     - The C2 offset and Lser were set again for the drawn core (35 fF, 190 pH),
+       see ``doc/failures.rst``.
+     - ``doc/records/coverage.rst`` (``make coverage``): rx_ac at eight antennas
+       on the VSWR 1.3 circle at tt, ss_cold and ss_hot, extracted. All 24 cases
+       met, with the best code at least 2 LSB from every bank end and 26.4 to
+       48.7 dB of isolation.
+   * - D8
+     - Isolation is bounded by the code step. At tt one C1 LSB moves r, the
+       LNA-input voltage for a 1 V TX drive over that for a 1 V ANT drive, by
+       0.097 and one C2 LSB by 0.031, nearly at right angles, so the worst
+       placement leaves abs(r) = 0.051: 25.9 dB, or 28.9 dB at equal available
+       power. The ss corners' 29.4 dB of the first build sat there.
+     - none
+     - None needed. The bound lies above the 25 dB row, and the plan and this
+       table state it.
+     - ``rx_ac`` prints iso_db at every corner and in ten mismatch samples.
+
+Each bit of the C1 bank at tt and 28 GHz from ``core_bank``, on the schematic and
+extracted (the C2 bank agrees within 0.3 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - On (fF), schematic
+     - Off (fF), schematic
+     - Q on, schematic
+     - On (fF), extracted
+     - Off (fF), extracted
+     - Ratio, extracted
+     - Q on, extracted
+   * - 0
+     - 30.1
+     - 5.50
+     - 4.40
+     - 31.1
+     - 7.88
+     - 3.94
+     - 4.41
+   * - 1
+     - 61.1
+     - 11.4
+     - 5.51
+     - 62.5
+     - 16.5
+     - 3.79
+     - 5.57
+   * - 2
+     - 119.5
+     - 20.3
+     - 5.59
+     - 121.7
+     - 29.5
+     - 4.13
+     - 5.63
+   * - 3
+     - 236.6
+     - 38.3
+     - 5.60
+     - 239.5
+     - 55.2
+     - 4.34
+     - 5.64

@@ -92,3 +92,92 @@ ngspice's ``meas`` does not fail on a window past the last time point. It
 averages what data there is, and over a window wholly past the end it returns
 zero, which would read as a passing power-down current if the transient stopped
 early. ``rx_pd`` prints its figures only when the transient reached its end.
+
+Off switches over the kit's 1.6 V
+---------------------------------
+
+The first bank biased each off switch's drain and source at VDD12 through rhigh.
+An off drain carries most of the BAL swing (0.65 V peak for 0.70 V on BAL at the
+50 ohm code, in ``bank_stress`` at tt on the schematic), so with the 1.2 V bias
+the drain-to-body pair reached 1.85 V at +10 dBm at the TX port, over the 1.6 V
+that the kit allows on every pair. Stacking switches would divide drain to
+source and gate to drain but not the top drain to the body. We now bias the off
+drains and sources at two thirds of VDD12 from a 1 uA rhigh divider (off_level),
+through a third inverter in each bit's driver whose PMOS source sits on that
+rail. ``bank_stress`` prints the pair voltages of every bank device and the
+highest TX power within 1.6 V.
+
+Long RF strips
+--------------
+
+The first drawing stacked the bits of each bank along a strip fed from one end,
+82 and 92 um from pin to far end. By the layout script's estimate that is 45 and
+53 pH, and at 28 GHz 45 pH in series with a 450 fF bank makes it act as about
+1.2 pF, which wrecks the binary steps. We now feed each strip at its middle
+with the two largest bits beside the pin and the termination in its own short
+row next to TERM, and each bottom MIM lies along its row, split in two where it
+would pass the generator's 30 um side. The strips came to 8.3 and 8.6 pH.
+
+Switch wiring doubled the off capacitance
+-----------------------------------------
+
+The first extraction showed each bit's off capacitance nearly doubled and its
+on/off ratio between 1.75 and 2.88 (``core_bank`` at tt on the extraction). The
+drain and source stripes of every switch carried Metal1 to Metal3 over their
+whole length at 0.51 um pitch, which put 67 fF from drain to source across the
+32-finger switch. The stripes now keep only their Metal1, and each drain leaves
+at one end into a drain comb and each source at the other into a source comb.
+Bit 0 still read 2.74, because its series pair of top MIMs and its four fingers
+left its wiring a large share of its off capacitance. It now has one 5 um top
+MIM and two 7.2 um fingers, and reads 3.94 on the extraction.
+
+Banks moved by the drawn capacitance
+------------------------------------
+
+A model of the schematic's banks, taking each bit's on and off admittance from
+``core_bank``, put the C2 code at its end for antennas of higher resistance than
+50 ohm on the VSWR 1.3 circle, and Lser went from 190 to 200 pH to bring it
+inward. The extraction then added about 50 fF to the all-off C1 bank and
+65 fF to the C2 bank at tt, which moved both banks' codes down by two to three
+steps and put the all-off C2 bank over its 200 fF budget. We cut the fixed C2
+offset from 75 to 35 fF and Lser back to 190 pH, which the bank model put at
+least two steps inside both banks over the VSWR 1.3 circle at every corner.
+``make coverage`` runs the receiver over that circle.
+
+Twelve-minute power-down runs
+-----------------------------
+
+With the off bits biased at two thirds of VDD12, ``rx_pd`` at ss_hot took 12 CPU
+minutes on the extraction where it had taken 10 s. The step stayed near 2 ps
+over the whole 200 ns. Four off RF switches on one bank node were enough to show
+it in a plain deck, one was not, and a bias of VDD12 did not show it. The kit's
+RF switch model keeps its channel charge in internal nodes, and their truncation
+error held the step at the default charge tolerance of 10 fC. ``rx_pd``,
+``rx_power`` and ``rx_dc`` set chgtol to 30 fC, which brings ``rx_pd`` back to
+14 s and moved idd_pd_ua at ss_hot by 8 ppm.
+
+ngspice traps met on the way
+----------------------------
+
+A ``.param`` that signoff sets for a sweep with ``--at`` loses to the deck's own
+``.param`` of the same name, because ngspice keeps the last definition, so a
+swept value that a deck also defines never reaches the run. ``make coverage``
+therefore writes a copy of ``rx_ac.sp`` for each antenna that sets it after the
+include. ``pi`` is not defined in ngspice's parameter expressions, and a
+``.param`` is not seen in a control section without ``.csparam``.
+
+No power-down operating point at ff and 85 C
+--------------------------------------------
+
+``make crossed`` ran each block's shortest benches at corners outside the
+locked set (``doc/records/crossed_corners.rst``). ``rx_settle`` starts from
+the power-down operating point, and at ff with 85 C (x_ff_hot_low and
+x_ff_slow_passives) ngspice found none: dynamic and true gmin stepping and
+source stepping all failed, with the trouble in the LNA's input HBT. A deck
+holding only that operating point converges there with self-heating off, and
+its nodes then sit where power-down puts them (the LNA's cascode emitter at
+0.35 mV, CT at ground). ``option rshunt`` and ``noopiter`` did not help, nor
+did a resistor from each cascode emitter to VSS. rx_pd, which enters power-down
+from the biased state, met its row at both corners. The settling figure at
+those two corners stays open in ``signoff/pending`` until the receiver's
+operating point is mended.

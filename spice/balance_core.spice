@@ -5,15 +5,17 @@
 * so the bottom MIM is the RF return of the source. The bit capacitance is the
 * series pair, and both MIMs count in the on and off figures.
 * The gates are fed through rhigh so that they float at 28 GHz. Cgd then sits in
-* series with Cgs, which against a stiff driver takes the all-off C1 bank from 100
-* to 83 fF and its Q from 5 to 11. The price is a code change that takes 0.23 us to
-* settle to 1 %, or 0.34 us in the slow corner at -20 C.
+* series with Cgs, which lowers the off capacitance and raises its Q. The price
+* is a slow code change. In benches/code_change.sp at tt on the extraction, an
+* MSB that turns on reaches its bias in 0.22 us, and one that turns off takes
+* 4.7 us, because its bottom MIMs draw the off_level rail down to 0.59 V.
 * Each bottom MIM is as tall as its top MIM, split in two where it would
 * pass the generator's 30 um side, so that the bits stack closely along the
 * short RF strips.
-* The switches use the kit RF model (rfmode=1), whose bulk and junction resistances
-* hold the off-state Q near 10. Their drains take the inner diffusions, so the node
-* with the large swing has the smaller junction.
+* The switches use the kit RF model (rfmode=1), whose bulk and junction
+* resistances hold the all-off C1 bank's Q near 10 (20 with the drawn wiring).
+* Their drains take the inner diffusions, so the node with the large swing has
+* the smaller junction.
 .subckt balance_core BAL TERM B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS
 
 * C1 bank on BAL, bit 0 (30 fF)

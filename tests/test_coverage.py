@@ -1,6 +1,6 @@
 import pytest
 
-from arlet.coverage import antenna_impedance, edge_needed, verdict
+from arlet.coverage import antenna_impedance, verdict
 
 
 def test_antennas_on_the_circle():
@@ -16,9 +16,6 @@ def test_antennas_on_the_circle():
 
 
 def test_edge_rule():
-    assert edge_needed(0) == 2
-    assert verdict(0, {"edge_lsb": 1}) == "missed"
-    assert verdict(0, {"edge_lsb": 2}) == "met"
-    assert verdict(3, {"edge_lsb": 1}) == "met"
-    assert verdict(3, {"edge_lsb": 0}) == "missed"
-    assert verdict(3, None) == "no result"
+    assert verdict({"edge_lsb": 1}) == "met"
+    assert verdict({"edge_lsb": 0}) == "missed"
+    assert verdict(None) == "no result"
