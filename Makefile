@@ -51,8 +51,12 @@ crossed: deps extracted
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so that one's long last runs overlap the other's
 signoff: extracted
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) -j 2 $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 test: deps
 	$(MAKE) unit signoff

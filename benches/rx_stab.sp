@@ -8,7 +8,7 @@ Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 Vdd vdd 0 {vdd}
 Vdd12 vdd12 0 {vdd12}
 .param reference_current = 100u
-Breference vdd iref i = {reference_current} * tanh((v(vdd) - v(iref)) / 0.03)
+Breference vdd iref i = {reference_current} * tanh((v(vdd) - v(iref)) / 0.3)
 Rreference iref vdd 1meg
 Vpd pd_source 0 0
 Rpd pd_source pd 1k

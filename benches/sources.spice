@@ -42,9 +42,11 @@ Cload_n outn 0 20f
 
 * reference current from VDD, 1 Mohm output resistance
 * The current falls smoothly to zero as the pin rises to VDD, so that the
-* generator draws nothing at compliance when the receiver opens IREF.
+* generator draws nothing at compliance when the receiver opens IREF. Its knee
+* of 0.3 V is a mirror's headroom. A 30 mV knee left ngspice without a
+* power-down operating point at ss_hot.
 .param reference_current = 100u
-Breference vdd iref i = {reference_current} * tanh((v(vdd) - v(iref)) / 0.03)
+Breference vdd iref i = {reference_current} * tanh((v(vdd) - v(iref)) / 0.3)
 Rreference iref vdd 1meg
 
 * power-down through 1 kohm with 100 ps edges

@@ -166,18 +166,24 @@ therefore writes a copy of ``rx_ac.sp`` for each antenna that sets it after the
 include. ``pi`` is not defined in ngspice's parameter expressions, and a
 ``.param`` is not seen in a control section without ``.csparam``.
 
-No power-down operating point at ff and 85 C
---------------------------------------------
+No power-down operating point at 85 C
+-------------------------------------
 
-``make crossed`` ran each block's shortest benches at corners outside the
-locked set (``doc/records/crossed_corners.rst``). ``rx_settle`` starts from
-the power-down operating point, and at ff with 85 C (x_ff_hot_low and
-x_ff_slow_passives) ngspice found none: dynamic and true gmin stepping and
-source stepping all failed, with the trouble in the LNA's input HBT. A deck
-holding only that operating point converges there with self-heating off, and
-its nodes then sit where power-down puts them (the LNA's cascode emitter at
-0.35 mV, CT at ground). ``option rshunt`` and ``noopiter`` did not help, nor
-did a resistor from each cascode emitter to VSS. rx_pd, which enters power-down
-from the biased state, met its row at both corners. The settling figure at
-those two corners stays open in ``signoff/pending`` until the receiver's
-operating point is mended.
+``rx_settle`` starts from the power-down operating point. In the first CI run
+with the reference opened in power-down, ngspice found none at ss_hot: dynamic
+and true gmin stepping and source stepping all failed, with the trouble in the
+LNA's input HBT. A deck holding only that operating point converged there with
+self-heating off, and with the old bias cell that shorted IREF to VSS. Its
+nodes sit where power-down puts them (the LNA's cascode emitter at 0.35 mV, CT
+at ground), so the circuit has the one solution and the solver loses its way.
+The bench's reference generator, whose current fell to zero within 30 mV of
+VDD, was the stiff element. With a knee of 0.3 V, a mirror's headroom, the
+operating point converges at every locked corner. ``option rshunt``,
+``noopiter``, larger iteration limits, a nodeset on IREF and a resistor from
+each cascode emitter to VSS did not help.
+
+``make crossed`` (``doc/records/crossed_corners.rst``) still finds no such
+operating point at ff, 85 C and 2.375 V (x_ff_hot_low), where rx_pd, which
+enters power-down from the biased state, meets its row. That settling figure
+stays open in ``signoff/pending`` until the receiver's operating point is
+mended.

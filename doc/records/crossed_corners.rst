@@ -26,7 +26,7 @@ leaves out. These corners gate nothing in CI.
 
 The run was::
 
-    signoff sim benches/crossed/balance_core.toml bank_stress --corner x_ss_cold_high,x_ff_hot_low,x_ss_fast_passives,x_ff_slow_passives --out build/crossed/balance_core -j 3
+    signoff sim benches/crossed/balance_core.toml bank_stress --corner x_ss_cold_high,x_ff_hot_low,x_ss_fast_passives,x_ff_slow_passives --out build/crossed/balance_core -j 8
 
 and signoff reported: Not a sign-off. Extracted netlists; runs in build/crossed/balance_core/spec
 
@@ -66,7 +66,7 @@ and signoff reported: Not a sign-off. Extracted netlists; runs in build/crossed/
 
 The run was::
 
-    signoff sim benches/crossed/arlet.toml bias_loop rx_pd rx_dc rx_ip3 rx_settle --corner x_ss_cold_high,x_ff_hot_low,x_ss_fast_passives,x_ff_slow_passives --out build/crossed/arlet -j 3
+    signoff sim benches/crossed/arlet.toml bias_loop rx_pd rx_dc rx_ip3 rx_settle --corner x_ss_cold_high,x_ff_hot_low,x_ss_fast_passives,x_ff_slow_passives --out build/crossed/arlet -j 8
 
 and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in build/crossed/arlet/spec
 
@@ -178,31 +178,31 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
    * - iip3
      - at least -12
      - x_ss_cold_high
-     - 0.8747 dBm
+     - 0.8754 dBm
      - schematic
      - printed
    * - iip3
      - at least -12
      - x_ff_hot_low
-     - -0.2581 dBm
+     - -0.2579 dBm
      - schematic
      - printed
    * - iip3
      - at least -12
      - x_ss_fast_passives
-     - 0.2667 dBm
+     - 0.265 dBm
      - schematic
      - printed
    * - iip3
      - at least -12
      - x_ff_slow_passives
-     - 0.4966 dBm
+     - 0.496 dBm
      - schematic
      - printed
    * - settling
      - at most 50
      - x_ss_cold_high
-     - 8.518 ns
+     - 8.554 ns
      - run output
      - met
    * - settling
@@ -214,15 +214,15 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
    * - settling
      - at most 50
      - x_ss_fast_passives
-     - 9.327 ns
+     - 9.368 ns
      - run output
      - met
    * - settling
      - at most 50
      - x_ff_slow_passives
-     - ngspice: Error: Transient op failed, timestep too small (spec/rx_settle/x_ff_slow_passives/run.log)
-     - 
-     - no value
+     - 6.893 ns
+     - run output
+     - met
    * - transient_gain
      - at least 7
      - x_ss_cold_high
@@ -244,8 +244,8 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
    * - transient_gain
      - at least 7
      - x_ff_slow_passives
-     - ngspice: Error: Transient op failed, timestep too small (spec/rx_settle/x_ff_slow_passives/run.log)
-     - 
-     - no value
+     - 12.43 dB
+     - run output
+     - met
 
-4 values missed their limit or gave no value.
+2 values missed their limit or gave no value.

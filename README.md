@@ -7,17 +7,22 @@ balance network on the other. When the balance network mimics the antenna, the
 TX currents in the two primary halves cancel in the secondary, and the receive
 signal reaches a differential npn13G2 cascode LNA and an emitter-follower buffer
 that drives the 100 ohm mixer input. A bias cell with power-down and a latched
-fast-charge path sets the LNA through a replica of its input device.
+fast-charge path sets the LNA through a replica of its input device. The balance
+network and its drivers form the drawn core, balance_core, and every isolation
+row signs off its extracted netlist.
 
 ```
                  TX (PA, 25 ohm)
                        |
- ANT --[110 fF]-- Lp1 -+- Lp2 --[110 fF]-- BAL --+-- C1 bank --+
-                 :  hybrid, k = 0.75, Q = 12 :   |             |
- LNA input  RXP --- Ls1 --+-- Ls2 --- RXN       Lser 190 pH     |
-            |          CT (LNA base bias)        |             |
-            |                                    +-- C2 bank --+-- 50 ohm rppd -- VSS
-  lna: npn13G2 cascode pair, 200 ohm tank loads    balance_core (the cell to be drawn)
+ ANT --[110 fF]-- Lp1 -+- Lp2 --[110 fF]-- BAL ----+---------------+
+                 :  hybrid, k = 0.75, Q = 12 :      |               |
+ LNA input  RXP --- Ls1 --+-- Ls2 --- RXN     8.3 pH strip     Lser 190 pH
+            |          CT (LNA base bias)           |               |
+            |                                    C1 bank       8.6 pH strip
+            |                                                       |
+            |                                        C2 bank and 50 ohm rppd to VSS
+            |                       (banks, drivers and termination: balance_core, drawn)
+  lna: npn13G2 cascode pair, 200 ohm tank loads
             |
   buffer: emitter followers, 27 ohm series --> OUTP/OUTN (100 ohm differential)
 
@@ -73,7 +78,7 @@ its reason and best figure.
 | B0 to B3 | digital input | 1.2 V | C1 bank on BAL, 1 puts the capacitor in |
 | B4 to B7 | digital input | 1.2 V | C2 bank on the termination side |
 | PD | digital input | 1.2 V | power-down, active high |
-| IREF | bias input | 2.5 V | 100 uA reference current sourced into the pin |
+| IREF | bias input | 2.5 V | 100 uA reference current sourced into the pin; in power-down the pin opens and draws nothing |
 | VDD, VDD12, VSS | supplies | | 2.5 V +-5 %, 1.2 V +-5 %, ground |
 
 ## Commands
@@ -83,20 +88,31 @@ make main    # the receiver at tt: best code, isolation, gain, noise figure, S11
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. The project needs
-the `signoff` sign-off tool, ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT`; `.ci/run` is the whole CI job. Only SIGNOFF PASS is signed off.
+Both install the Python packages of `requirements.txt` first, and both build
+the drawn core and its extracted view before they simulate. The project needs
+the `signoff` sign-off tool, ngspice 45, Magic, KLayout's Python module and the
+IHP SG13G2 kit under `$PDK_ROOT`; `.ci/run` is the whole CI job. Only SIGNOFF
+PASS is signed off.
+
+| target | what it makes |
+|---|---|
+| `make layout` | `build/layout/balance_core.gds` from `layout/balance_core.tcl`, and the strip and route inductance estimates |
+| `make extracted` | `build/extracted/balance_core_rf.spice`, the view of balance_core that signs off |
+| `make coverage` | `doc/records/coverage.rst`, rx_ac at eight antennas on the VSWR 1.3 circle (about an hour on 8 cores) |
+| `make crossed` | `doc/records/crossed_corners.rst`, each block's shortest benches at crossed corners |
+| `make bank-steps` | `doc/records/bank_steps.rst`, the banks' largest code step with the route inductance |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: `balance_core`, `lna`, `bias`, `buffer`, the lumped `passives` and the top level `arlet_rx` |
-| `benches/` | ngspice decks, one a sign-off bench, and `core_bank.sp` for the banks alone |
-| `arlet/` | measurement code: tables, S-parameters, isolation, noise figure, best code, envelope, tones, Tian loop gain |
-| `tests/` | unit tests; `tests/cases/` holds the inputs written here |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `spice/` | one hand-written subcircuit a block: `balance_core`, `lna`, `bias`, `buffer`, the lumped `passives` and the top level `arlet_rx` with the balance network's strips and Lser |
+| `layout/` | `balance_core.tcl`, the Magic script of the drawn core, the GDS fix-up of its resistor layers, and `rf_view.py`, which writes the extracted view that signs off |
+| `benches/` | ngspice decks, one a sign-off bench, `core_bank.sp` and `code_change.sp` for the banks alone, and `crossed/`, configurations with corners outside the locked set |
+| `arlet/` | measurement code: tables, S-parameters, isolation, noise figure, best code, envelope, tones, Tian loop gain, terminal-pair stress, bank steps, and the coverage and crossed-corner records |
+| `tests/` | unit tests; `tests/cases/` holds the inputs written here and `tests/faults/` the planted faults |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | design review table, design failures, records and plots |
 
 ## CPU time
 
