@@ -202,8 +202,10 @@ RF switch back its finger count, rfmode = 1 and pre_layout = 0.
        opens in power-down, and XMoff_reference holds the mirror bases at VSS.
        The benches' generator is fed from VDD with its 1 Mohm returned to VDD,
        and rx_pd starts biased.
-     - ``rx_pd`` (row ``powerdown_current``) and ``fault_powerdown_switch``, which
-       puts the switch back on the pin and reads about 102 uA.
+     - ``rx_pd`` (row ``powerdown_current``): 0.92 to 1.80 uA at 85 C in the CI
+       run (extracted core), 1 uA of it the off_level divider, with the start
+       latch re-armed at every corner. ``fault_powerdown_switch`` puts the
+       switch back on the pin and reads about 102 uA.
    * - D5
      - In power-down the cascodes hold 2.85 to 3.0 V and several bias-cell HBTs
        2.2 to 2.6 V, over the open-base vce_max of 1.6 V.

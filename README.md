@@ -31,38 +31,67 @@ row signs off its extracted netlist.
 
 ## Results
 
-The figures come from the schematic (transistor level with estimated wire
-loads), in the `signoff run signoff/arlet.toml` of `.ci/run` on a clean clone.
-The balance network is not drawn yet, so no figure comes from an extracted
-layout. Power-down current runs every corner at 85 C, and the HBT Vce row every
-corner at 2.625 V and at both -20 C and 85 C (the worse is shown). A corner
-column holds the worst value at that corner.
+The figures come from `.ci/run` on a clean clone, which ran `signoff run` on
+both configurations. Every receiver bench in `signoff/arlet.toml` simulated
+balance_core's extracted view (`make extracted`: Magic's extraction with each RF
+switch merged back into one device with its finger count, rfmode = 1 and
+pre_layout = 0) with lna, buffer and bias as schematics. signoff's table calls
+those rows "met on the schematic" because the three other blocks are schematics,
+while each run's cells file opens with "balance_core, extracted by the project".
+`bank_stress` ran on the extracted core alone in `signoff/balance_core.toml`,
+which also passed DRC, LVS and extraction. Power-down current runs every corner
+at 85 C and counts the reference generator, and the HBT Vce row every corner at
+2.625 V and at both -20 C and 85 C (the worse is shown). A corner column holds
+the worst value at that corner.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| ANT-to-RX gain | at least 7 dB | 11 | 10.6 | 9.33 | 12.5 |
-| noise figure | at most 9 dB | 6.27 | 6 | 7.63 | 5.17 |
-| ANT S11, 27 to 29 GHz | at most -8 dB | -19.2 | -16.7 | -17.5 | -24.9 |
-| TX-to-RX isolation, best code | at least 25 dB | 36.1 | 29.4 | 29.4 | 50 |
-| best code (edge distance, LSB) | at least 2 LSB from a bank end | 166 (5) | 150 (6) | 181 (4) | 183 (4) |
-| settling after power-down | at most 50 ns | 8.34 | 10.4 | 9.86 | 7.4 |
-| transient gain | at least 7 dB | 11.4 | 11 | 9.95 | 12.7 |
-| power-down current at 85 C | at most 10 uA | 0.0279 | 0.00488 | 0.00488 | 0.149 |
-| largest HBT Vce, 2.625 V, -20 / 85 C | at most 1.5 V | 1.32 | 1.4 | 1.4 | 1.36 |
-| least mu, 1 to 100 GHz, all codes | at least 1 | 2.18 | 2.14 | 2.02 | 2.42 |
-| bias loop phase margin | at least 45 deg | 65.3 | 68.7 | 69.7 | 63.6 |
-| IIP3 (stretch) | at least -12 dBm | 0.652 | 0.963 | 1.68 | -0.279 |
-| isolation, 10 mismatch samples at tt, least | at least 25 dB | 35.2 | | | |
-| active power at tt | at most 60 mW | 43.5 | | | |
-| full-duplex isolation at tt (two-tone transient) | at least 25 dB | 36.5 | | | |
+| figure | limit | source | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| ANT-to-RX gain | at least 7 dB | extracted core | 11.2 | 10.3 | 9.41 | 12.4 |
+| noise figure | at most 9 dB | extracted core | 6.17 | 6.26 | 7.60 | 5.22 |
+| ANT S11, 27 to 29 GHz | at most -8 dB | extracted core | -19.3 | -17.4 | -17.5 | -24.7 |
+| TX-to-RX isolation, best code | at least 25 dB | extracted core | 39.5 | 29.2 | 30.6 | 31.3 |
+| best code (edge distance, LSB) | at least 2 LSB from a bank end | extracted core | 132 (4) | 115 (3) | 131 (3) | 132 (4) |
+| settling after power-down | at most 50 ns | extracted core | 7.93 | 10.3 | 9.81 | 6.67 |
+| transient gain | at least 7 dB | extracted core | 12.2 | 11.6 | 10.5 | 13.5 |
+| power-down current at 85 C | at most 10 uA | extracted core | 1.22 | 0.918 | 0.918 | 1.80 |
+| largest HBT Vce, 2.625 V, -20 / 85 C | at most 1.5 V | extracted core | 1.33 | 1.40 | 1.40 | 1.34 |
+| least mu, 1 to 100 GHz, all codes | at least 1 | extracted core | 2.18 | 2.14 | 2.02 | 2.43 |
+| bias loop phase margin | at least 45 deg | extracted core | 65.2 | 68.7 | 69.7 | 63.4 |
+| IIP3 (stretch) | at least -12 dBm | extracted core | 0.254 | 0.582 | 1.32 | -0.696 |
+| bank terminal-pair voltage at +10 dBm TX | at most 1.6 V | extracted core alone | 1.42 | 1.37 | 1.38 | 1.44 |
+| highest TX power within 1.6 V (printed) | | extracted core alone | 12.3 | 12.8 | 12.8 | 12.1 |
+| isolation, 10 mismatch samples at tt, least | at least 25 dB | extracted core | 39.0 | | | |
+| active power at tt | at most 60 mW | extracted core | 44.6 | | | |
+| full-duplex isolation at tt (two-tone transient) | at least 25 dB | extracted core | 39.3 | | | |
 
-`doc/isolation_map.png` shows the isolation of all 256 codes at tt and
-`doc/settling.png` the output envelope after power-down is released at tt. Both
-were drawn by `doc/plots.py` from the tt run folders of that sign-off run
-(schematic).
+The TX port is rated at +10 dBm. At that power the largest pair of any bank
+device is the drain to body of the C1 MSB's switch (XSW3), at the 50 ohm code,
+and it reaches 1.6 V between +12.1 and +12.8 dBm. The thesis "Ka-band Full
+Duplex System with Electrical Balance Duplexer" aims at +15 dBm (Section 3.2),
+which this bank does not reach. In power-down the start latch re-arms at every
+corner (rx_pd's latch_armed). The core's bounding box is 162.5 by 145.6 um,
+23 653 um2.
+
+![balance_core layout](doc/balance_core_layout.png)
+
+`doc/balance_core_layout.png` is the drawn core, from `doc/layout_plot.py` on
+`build/layout/balance_core.gds`. `doc/isolation_map.png` shows the isolation of
+all 256 codes at tt and `doc/settling.png` the output envelope after power-down
+is released at tt. Both were drawn by `doc/plots.py` from the tt run folders of
+that CI run (extracted core).
+
+The records too long for CI are under `doc/records/`. `coverage.rst` holds rx_ac
+at eight antennas on the VSWR 1.3 circle at tt, ss_cold and ss_hot on the
+extracted core: all 24 cases met, with the best code at least 2 LSB from every
+bank end. `crossed_corners.rst` holds each block's shortest benches at four
+corners outside the locked set. Every value met its limit except at ff, 85 C
+and 2.375 V, where settling and transient gain have no figure (see
+`doc/failures.rst`). `bank_steps.rst` holds the banks' largest code step with
+the layout's route inductance added, 1.21 LSB.
 
 The model row (`model_gain`) has no figure yet, because the Verilog-A model is
-not built. That run ended SIGNOFF OPEN with it as the one open row.
+not built. The run of `signoff/arlet.toml` ended SIGNOFF OPEN with it as the one
+open row, and that of `signoff/balance_core.toml` ended SIGNOFF PASS.
 
 Only SIGNOFF PASS is signed off. Until then, `signoff/pending` lists every row
 that is not met and every part of the specification that is not built, each with
@@ -116,27 +145,28 @@ PASS is signed off.
 
 ## CPU time
 
-CPU time of one run of each bench (user plus system, ngspice and post script
-together), measured with all nine benches of a corner running at once on 8 cores:
+CPU time of one run of each bench at tt with the extracted core (user plus
+system, ngspice and post script together), measured with `/usr/bin/time` on
+`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, with up to ten benches
+running at once on 8 cores:
 
-    /usr/bin/time -f "%U %S" signoff sim signoff/arlet.toml BENCH --corner CORNER --samples 0
+| bench | configuration | CPU (s) | runs in one CI sign-off |
+|---|---|---|---|
+| rx_ac | arlet | 544 | 14 (four corners, ten mismatch samples) |
+| duplex | arlet | 608 | 1 |
+| rx_settle | arlet | 408 | 4 |
+| rx_stab | arlet | 183 | 4 |
+| bank_stress | balance_core | 325 | 4 |
+| rx_ip3 | arlet | 77 | 4 |
+| rx_dc | arlet | 29 | 8 (two temperatures) |
+| rx_pd | arlet | 19 | 8 (with the planted fault's rerun) |
+| rx_power | arlet | 12 | 1 |
+| bias_loop | arlet | 9 | 4 |
 
-| bench | tt (s) | ss_cold (s) |
-|---|---|---|
-| rx_ac | 280 | 114 |
-| rx_stab | 312 | 298 |
-| rx_settle | 372 | 362 |
-| rx_pd | 10 | 12 |
-| rx_power | 7 | 15 |
-| rx_dc | 41 | 66 |
-| bias_loop | 5 | 6 |
-| duplex | 504 | 304 |
-| rx_ip3 | 37 | 51 |
-
-`rx_dc` covers both temperatures of its row, and `rx_pd` runs at 85 C. `rx_ac`
-and `rx_stab` spend most of their time in gmin stepping (see
-`doc/failures.rst`). A whole `signoff run` makes 14 runs of `rx_ac` (four
-corners and ten mismatch samples at tt), four of `rx_stab`, `rx_settle`,
-`rx_pd`, `bias_loop` and `rx_ip3`, eight of `rx_dc`, and one of `rx_power` and
-`duplex`: about 120 CPU minutes. In `.ci/run` on a clean clone the whole sign-off
-run took 22 minutes on 8 cores.
+Drawing the core and building its extracted view (`make extracted`) takes 6 s.
+Most of the time of `rx_ac`, `rx_stab`, `rx_settle` and `duplex` goes into gmin
+stepping, because direct Newton does not converge on the bias cell's operating
+point. `.ci/run` on a clean clone took 2338 s (39 minutes) on 8 cores and
+13 641 s (227 minutes) of user CPU, with both configurations signing off side by
+side. That is over the 30-minute aim. The fix is the operating point of the bias
+cell, which is the next work on the design.
