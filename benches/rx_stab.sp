@@ -2,16 +2,11 @@ arlet-duplex rx_stab: differential two-port ANT to OUT and the common-mode outpu
 .param selft=1 code=0 pd_start=0 pd_end=0 pd_delay=1n
 .include spice/passives.spice
 .include spice/arlet_rx.spice
+.include benches/controls.spice
 
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 
-Vdd vdd 0 {vdd}
-Vdd12 vdd12 0 {vdd12}
-.param reference_current = 100u
-Breference vdd iref i = {reference_current} * tanh((v(vdd) - v(iref)) / 0.3)
-Rreference iref vdd 1meg
-Vpd pd_source 0 0
-Rpd pd_source pd 1k
+* power amplifier off, 25 ohm
 Rtx tx 0 25
 
 * port 1, ANT, 50 ohm
@@ -25,23 +20,6 @@ Rport2p port2p outp 50
 Rport2n port2n outn 50
 Cpad_p outp 0 20f
 Cpad_n outn 0 20f
-
-Vb0 b0_source 0 0
-Rb0 b0_source b0 1k
-Vb1 b1_source 0 0
-Rb1 b1_source b1 1k
-Vb2 b2_source 0 0
-Rb2 b2_source b2 1k
-Vb3 b3_source 0 0
-Rb3 b3_source b3 1k
-Vb4 b4_source 0 0
-Rb4 b4_source b4 1k
-Vb5 b5_source 0 0
-Rb5 b5_source b5 1k
-Vb6 b6_source 0 0
-Rb6 b6_source b6 1k
-Vb7 b7_source 0 0
-Rb7 b7_source b7 1k
 
 .control
 set wr_singlescale

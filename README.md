@@ -137,7 +137,7 @@ PASS is signed off.
 |---|---|
 | `spice/` | one hand-written subcircuit a block: `balance_core`, `lna`, `bias`, `buffer`, the lumped `passives` and the top level `arlet_rx` with the balance network's strips and Lser |
 | `layout/` | `balance_core.tcl`, the Magic script of the drawn core, the GDS fix-up of its resistor layers, and `rf_view.py`, which writes the extracted view that signs off |
-| `benches/` | ngspice decks, one a sign-off bench, `core_bank.sp` and `code_change.sp` for the banks alone, and `crossed/`, configurations with corners outside the locked set |
+| `benches/` | ngspice decks, one a sign-off bench, with the sources and loads they share (`sources.spice`, and `controls.spice` for the supplies, reference generator, power-down and code), `core_bank.sp` and `code_change.sp` for the banks alone, and `crossed/`, configurations with corners outside the locked set |
 | `arlet/` | measurement code: tables, S-parameters, isolation, noise figure, best code, envelope, tones, Tian loop gain, terminal-pair stress, bank steps, and the coverage and crossed-corner records |
 | `tests/` | unit tests; `tests/cases/` holds the inputs written here and `tests/faults/` the planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
