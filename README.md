@@ -31,8 +31,8 @@ row signs off its extracted netlist.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone, which ran `signoff run` on
-both configurations. Every receiver bench in `signoff/arlet.toml` simulated
+The figures come from `.ci/run` on a clean clone of commit 075bd98, which ran
+`signoff run` on both configurations. Every receiver bench in `signoff/arlet.toml` simulated
 balance_core's extracted view (`make extracted`: Magic's extraction with each RF
 switch merged back into one device with its finger count, rfmode = 1 and
 pre_layout = 0) with lna, buffer and bias as schematics. signoff's table calls
@@ -51,13 +51,13 @@ the worst value at that corner.
 | ANT S11, 27 to 29 GHz | at most -8 dB | extracted core | -19.3 | -17.4 | -17.5 | -24.7 |
 | TX-to-RX isolation, best code | at least 25 dB | extracted core | 39.5 | 29.2 | 30.6 | 31.3 |
 | best code (edge distance, LSB) | at least 2 LSB from a bank end | extracted core | 132 (4) | 115 (3) | 131 (3) | 132 (4) |
-| settling after power-down | at most 50 ns | extracted core | 7.93 | 10.3 | 9.81 | 6.67 |
+| settling after power-down | at most 50 ns | extracted core | 7.93 | 10.3 | 9.83 | 6.67 |
 | transient gain | at least 7 dB | extracted core | 12.2 | 11.6 | 10.5 | 13.5 |
 | power-down current at 85 C | at most 10 uA | extracted core | 1.22 | 0.918 | 0.918 | 1.80 |
 | largest HBT Vce, 2.625 V, -20 / 85 C | at most 1.5 V | extracted core | 1.33 | 1.40 | 1.40 | 1.34 |
 | least mu, 1 to 100 GHz, all codes | at least 1 | extracted core | 2.18 | 2.14 | 2.02 | 2.43 |
 | bias loop phase margin | at least 45 deg | extracted core | 65.2 | 68.7 | 69.7 | 63.4 |
-| IIP3 (stretch) | at least -12 dBm | extracted core | 0.254 | 0.582 | 1.32 | -0.696 |
+| IIP3 (stretch) | at least -12 dBm | extracted core | 0.262 | 0.581 | 1.15 | -0.698 |
 | bank terminal-pair voltage at +10 dBm TX | at most 1.6 V | extracted core alone | 1.42 | 1.37 | 1.38 | 1.44 |
 | highest TX power within 1.6 V (printed) | | extracted core alone | 12.3 | 12.8 | 12.8 | 12.1 |
 | isolation, 10 mismatch samples at tt, least | at least 25 dB | extracted core | 39.0 | | | |
@@ -166,7 +166,14 @@ running at once on 8 cores:
 Drawing the core and building its extracted view (`make extracted`) takes 6 s.
 Most of the time of `rx_ac`, `rx_stab`, `rx_settle` and `duplex` goes into gmin
 stepping, because direct Newton does not converge on the bias cell's operating
-point. `.ci/run` on a clean clone took 2338 s (39 minutes) on 8 cores and
-13 641 s (227 minutes) of user CPU, with both configurations signing off side by
-side. That is over the 30-minute aim. The fix is the operating point of the bias
-cell, which is the next work on the design.
+point. `.ci/run` on a clean clone, with both configurations signing off side by
+side on 8 cores, took 1593 s (27 minutes) of wall time and 9 505 s (158 minutes)
+of user CPU in the run that made the results above. Two earlier runs of the
+same circuit took 1829 s and 2338 s on a machine with other work on it, and the
+second of those is over the 30-minute aim. The fix is the operating point of the
+bias cell, which is the next work on the design.
+
+The IIP3 figures moved by up to 0.16 dB (at ss_hot) between those runs when only
+the order of the bench's source lines changed. The third-order products sit
+about 60 dB under the tones, where the transient's numerical error shows, so we
+read IIP3 to about 0.2 dB.
