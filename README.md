@@ -168,10 +168,10 @@ Most of the time of `rx_ac`, `rx_stab`, `rx_settle` and `duplex` goes into gmin
 stepping, because direct Newton does not converge on the bias cell's operating
 point. `.ci/run` on a clean clone, with both configurations signing off side by
 side on 8 cores, took 1593 s (27 minutes) of wall time and 9 505 s (158 minutes)
-of user CPU in the run that made the results above. Two earlier runs of the
-same circuit took 1829 s and 2338 s on a machine with other work on it, and the
-second of those is over the 30-minute aim. The fix is the operating point of the
-bias cell, which is the next work on the design.
+of user CPU in the run that made the results above. The wall time varies from
+run to run. Four runs of the same circuit took 1593 s, 1829 s, 1991 s and
+2338 s, and three of them were over the 30-minute aim. The fix is the operating
+point of the bias cell, which is the next work on the design.
 
 The IIP3 figures moved by up to 0.16 dB (at ss_hot) between those runs when only
 the order of the bench's source lines changed. The third-order products sit
