@@ -4,7 +4,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps check main test unit signoff clean layout extracted coverage crossed bank-steps
+.PHONY: all deps check main test unit signoff clean layout extracted coverage crossed bank-steps veriloga \
+	record-bank record-vswr record-compression
 
 all: check
 
@@ -27,6 +28,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balance_core.tcl < /dev/null
 	$(PYTHON) layout/resistor_layers.py build/layout/balance_core_magic.gds build/layout/balance_core.gds
 
+# the receiver model for ngspice; generic code, so that it runs on any host
+veriloga: build/veriloga/arlet_rx.osdi
+
+build/veriloga/arlet_rx.osdi: veriloga/arlet_rx.va
+	mkdir -p build/veriloga
+	openvaf --target_cpu generic veriloga/arlet_rx.va -o $@
+
 # balance_core as it signs off: Magic's extraction with each RF switch as one device
 extracted: layout
 	signoff extract signoff/balance_core.toml balance_core -D view= --to build/extracted/magic
@@ -44,6 +52,20 @@ bank-steps: deps layout
 	$(PYTHON) -m arlet.banks build/bank_steps/spec/core_bank/tt build/layout/balance_core_routes.txt \
 		doc/records/bank_steps.rst "$(BANK_STEPS)"
 
+# Z_BAL under a large TX drive at the receiver's best code, a record too long for CI;
+# BANK_CODES="tt=132 ss_hot=131" skips the rx_ac runs that find the codes
+BANK_RECORD_OUT ?= build/bank_record
+record-bank: deps extracted
+	$(PYTHON) -m arlet.bank_record --out $(BANK_RECORD_OUT) $(addprefix --code ,$(BANK_CODES))
+
+# isolation for sixteen antennas on the VSWR 1.3 circle, all codes on the model
+record-vswr: deps extracted veriloga
+	$(PYTHON) -m arlet.records vswr
+
+# RX gain against TX power on the model, three powers on transistors at tt
+record-compression: deps extracted veriloga
+	$(PYTHON) -m arlet.records compression
+
 # each block's shortest benches at corners crossed outside the locked set
 crossed: deps extracted
 	$(PYTHON) -m arlet.crossed
@@ -52,7 +74,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, so that one's long last runs overlap the other's
-signoff: extracted
+signoff: extracted veriloga
 	$(MAKE) -j 2 $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 signoff-%:

@@ -20,7 +20,7 @@ import numpy as np
 
 from arlet.codes import bank_values
 from arlet.errors import MeasurementError
-from arlet.post import rx_ac
+from arlet.post import R_ANT, rx_ac
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/arlet.toml"
@@ -35,9 +35,9 @@ RECORD = os.path.join("doc", "records", "coverage.rst")
 def antenna_impedance(antenna):
     """The antenna that the deck models for its parameter antenna."""
     if antenna == 0:
-        return 50.0 + 0j
+        return complex(R_ANT)
     gamma = REFLECTION * np.exp(1j * np.pi / 4 * (antenna - 1))
-    return complex(50 * (1 + gamma) / (1 - gamma))
+    return complex(R_ANT * (1 + gamma) / (1 - gamma))
 
 
 def bench(antenna):

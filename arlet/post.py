@@ -11,6 +11,7 @@ import numpy as np
 
 from arlet.banks import bank_admittances, code_capacitances_ff, largest_step_lsb
 from arlet.codes import best_code, edge_lsb
+from arlet.constants import read_constants
 from arlet.envelope import final_level, peak_envelope, settling_time, sustained_oscillation
 from arlet.errors import MeasurementError
 from arlet.loop import loop_gain, phase_margin_deg, unity_gain_frequency
@@ -22,14 +23,20 @@ from arlet.tones import iip3_dbm, tone_amplitudes
 
 CODES = 256
 S11_POINTS = 5
-R_ANT = 50.0
-R_TX = 25.0
-R_LOAD = 100.0
-CARRIER = 28e9
+_CONSTANTS = read_constants()
+R_ANT = _CONSTANTS["r_antenna"]
+R_TX = _CONSTANTS["r_tx"]
+R_LOAD = _CONSTANTS["r_load"]
+LOAD_CAPACITANCE = _CONSTANTS["load_capacitance"]
+CARRIER = _CONSTANTS["carrier"]
 
-# The hybrid splits the PA's power between ANT and BAL, so BAL has 3 dB less
-# available than the TX port. The TX port is rated at +10 dBm.
-R_BAL = 50.0
+# BAL mirrors ANT. The hybrid splits the PA's power between ANT and BAL, so BAL
+# has 3 dB less available than the TX port. The TX port is rated at +10 dBm.
+R_BAL = R_ANT
+# CT within 0.1 V of its final level, about 4 kT/q, gives the input devices a
+# few percent of their current.
+CT_ONSET_V = 0.1
+CT_SETTLED_S = 10e-9
 TX_TO_BAL_DB = 3.0
 TX_RATING_DBM = 10.0
 PAIR_LIMIT_V = 1.6
@@ -134,9 +141,30 @@ def _source_amplitude(table, name):
     return (np.max(np.real(table[name][settled])) - np.min(np.real(table[name][settled]))) / 2
 
 
+def cascode_vce_release_max(t, vce, ct, t_release):
+    """Largest cascode Vce after the release, once the input devices conduct.
+
+    The window opens when CT first comes within CT_ONSET_V of its level at the
+    end of the run, and runs to the end. Before that the input devices carry
+    almost no current, and the cascodes still hold the power-down Vce.
+    """
+    t, vce, ct = (np.real(np.asarray(values, dtype=complex)) for values in (t, vce, ct))
+    if not (t.shape == vce.shape == ct.shape) or t.size < 2:
+        raise MeasurementError("cascode Vce, CT and time differ in shape")
+    after = np.flatnonzero(t > t_release)
+    if after.size == 0 or abs(ct[after[0]] - ct[-1]) <= CT_ONSET_V:
+        raise MeasurementError(f"CT does not move by {CT_ONSET_V:g} V after the release")
+    near = after[np.abs(ct[after] - ct[-1]) <= CT_ONSET_V]
+    if t[-1] - t[near[0]] < CT_SETTLED_S:
+        raise MeasurementError(f"CT comes near its final level only in the last "
+                               f"{CT_SETTLED_S * 1e9:g} ns of the run")
+    return float(np.max(vce[near[0]:]))
+
+
 def rx_settle(folder):
     reference = read_table(os.path.join(folder, "rx_settle_reference.txt"), min_rows=1000)
     release = read_table(os.path.join(folder, "rx_settle_release.txt"), min_rows=1000)
+    cascode = read_table(os.path.join(folder, "rx_settle_cascode.txt"), min_rows=1000)
 
     t_reference, env_reference = _envelope(reference)
     final = final_level(t_reference, env_reference, t_reference[-1] - 10e-9, t_reference[-1])
@@ -154,26 +182,40 @@ def rx_settle(folder):
     if oscillating:
         raise MeasurementError(f"V(OUTP) + V(OUTN) oscillates with {amplitude * 1e3:.1f} mV peak "
                                f"at the end of the release run")
+
+    vce = np.maximum(np.real(cascode["v(xdut.xrx.xamplifier.cp)"] - cascode["v(xdut.xrx.xamplifier.xlna.xp)"]),
+                     np.real(cascode["v(xdut.xrx.xamplifier.cn)"] - cascode["v(xdut.xrx.xamplifier.xlna.xn)"]))
     return {
         "settle_ns": settle * 1e9,
         "gain_db": transducer_gain_db(final, R_LOAD, emf, R_ANT),
         "tail_error_db": 20 * np.log10(tail / final),
         "cm_peak_mv": amplitude * 1e3,
+        "cascode_vce_release_max_v": cascode_vce_release_max(
+            cascode["time"], vce, cascode["v(xdut.ct)"], t_pd),
     }
+
+
+BIAS_LOOPS = ("ct", "vsink")
+
+
+def _tian_loop(folder, loop):
+    voltage = read_table(os.path.join(folder, f"bias_loop_{loop}_voltage.txt"), min_rows=50)
+    current = read_table(os.path.join(folder, f"bias_loop_{loop}_current.txt"), min_rows=50)
+    f = np.real(voltage["frequency"])
+    if not np.array_equal(f, np.real(current["frequency"])):
+        raise MeasurementError(f"the two Tian runs of the {loop} loop use different frequencies")
+    return f, loop_gain(voltage["node"], voltage["probe_current"],
+                        current["node"], current["probe_current"])
 
 
 def bias_loop(folder):
-    voltage = read_table(os.path.join(folder, "bias_loop_voltage.txt"), min_rows=50)
-    current = read_table(os.path.join(folder, "bias_loop_current.txt"), min_rows=50)
-    f = np.real(voltage["frequency"])
-    if not np.array_equal(f, np.real(current["frequency"])):
-        raise MeasurementError("the two Tian runs use different frequencies")
-    loop = loop_gain(voltage["v(probe)"], voltage["i(vprobe)"], current["v(probe)"], current["i(vprobe)"])
-    return {
-        "pm_deg": phase_margin_deg(f, loop),
-        "unity_gain_mhz": unity_gain_frequency(f, loop) / 1e6,
-        "dc_loop_gain_db": 20 * np.log10(np.abs(loop[0])),
-    }
+    loops = {}
+    for loop in BIAS_LOOPS:
+        f, gain = _tian_loop(folder, loop)
+        loops[f"{loop}_pm_deg"] = phase_margin_deg(f, gain)
+        loops[f"{loop}_unity_gain_mhz"] = unity_gain_frequency(f, gain) / 1e6
+        loops[f"{loop}_dc_loop_gain_db"] = 20 * np.log10(np.abs(gain[0]))
+    return {"pm_deg": min(loops[f"{loop}_pm_deg"] for loop in BIAS_LOOPS), **loops}
 
 
 def two_tone(table, node, tones, window):
@@ -184,7 +226,7 @@ def two_tone(table, node, tones, window):
 def rx_ip3(folder):
     table = read_table(os.path.join(folder, "rx_ip3.txt"), min_rows=1000)
     t = np.real(table["time"])
-    low, high = 28.0e9, 28.2e9
+    low, high = CARRIER, CARRIER + 200e6
     window = (t[-1] - 5e-9, t[-1])
     emf = tone_amplitudes(t, np.real(table["v(ant_source)"]), [low, high], *window)
     out = tone_amplitudes(t, np.real(table["v(outp)"] - table["v(outn)"]),

@@ -62,7 +62,7 @@ def relative_isolation_db(v_rx_ant, v_rx_tx, emf_ant, r_ant, emf_tx, r_tx):
     return 20 * np.log10(ant / tx)
 
 
-def noise_figure_db(inoise_density, r_source=50.0, t0=290.0):
+def noise_figure_db(inoise_density, r_source, t0=290.0):
     """Noise figure from the input-referred noise density of ngspice .noise.
 
     The source resistor must be noiseless (noisy=0) in the deck, so that
@@ -75,7 +75,7 @@ def noise_figure_db(inoise_density, r_source=50.0, t0=290.0):
     return 10 * np.log10(factor)
 
 
-def two_port_s(forward, reverse, z0=(50.0, 100.0)):
+def two_port_s(forward, reverse, z0):
     """S-parameters of a two-port from two independent excitations.
 
     forward and reverse each give (v1, i1, v2, i2) over frequency. The

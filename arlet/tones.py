@@ -8,12 +8,20 @@ from arlet.series import check_step, check_window, resample, time_series
 
 def tone_amplitudes(t, v, freqs, t_from, t_to, samples_per_cycle=16, steps_per_cycle=10,
                     tolerance=1e-3):
-    """Peak amplitude of each tone in freqs over the window [t_from, t_to].
+    """Peak amplitude of each tone in freqs over the window [t_from, t_to]."""
+    return np.abs(tone_phasors(t, v, freqs, t_from, t_to, samples_per_cycle, steps_per_cycle,
+                               tolerance))
 
-    The window must hold a whole number of cycles of every tone, within
-    tolerance cycles, so that tones and their products are orthogonal over
-    it. The waveform is resampled uniformly and fitted by least squares
-    with a constant and a cosine and sine at each tone.
+
+def tone_phasors(t, v, freqs, t_from, t_to, samples_per_cycle=16, steps_per_cycle=10,
+                 tolerance=1e-3):
+    """Peak phasor of each tone in freqs over the window [t_from, t_to].
+
+    A phasor X stands for Re(X exp(j 2 pi f (t - t_from))). The window must
+    hold a whole number of cycles of every tone, within tolerance cycles, so
+    that tones and their products are orthogonal over it. The waveform is
+    resampled uniformly and fitted by least squares with a constant and a
+    cosine and sine at each tone, which for one tone is its single-bin DFT.
     """
     t, v = time_series(t, v)
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
@@ -41,7 +49,7 @@ def tone_amplitudes(t, v, freqs, t_from, t_to, samples_per_cycle=16, steps_per_c
     basis = np.hstack([np.ones((points, 1)), np.cos(angle), np.sin(angle)])
     coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
     count = freqs.size
-    return np.hypot(coefficients[1 : count + 1], coefficients[count + 1 :])
+    return coefficients[1 : count + 1] - 1j * coefficients[count + 1 :]
 
 
 def iip3_dbm(p_in_dbm, fund_amplitude, im3_amplitude):

@@ -3,8 +3,7 @@ arlet-duplex bank_stress: terminal-pair voltages of every bank device with BAL d
 * splits the PA's power between ANT and BAL: 1.416 V peak EMF behind 50 ohm.
 * A sweep from +5 to +13 dBm at BAL finds the highest power within the kit's
 * 1.6 V on every terminal pair.
-.param frequency=28e9
-.csparam carrier={frequency}
+.include benches/constants.spice
 .include spice/passives.spice
 .include spice/arlet_rx.spice
 Xdut bal b0 b1 b2 b3 b4 b5 b6 b7 vdd12 0 balance_network
@@ -12,8 +11,8 @@ Xdut bal b0 b1 b2 b3 b4 b5 b6 b7 vdd12 0 balance_network
 Vdd12 vdd12 0 {vdd}
 
 * 50 ohm drive at BAL
-Vbal source 0 dc 0 ac 1 sin(0 0 {frequency})
-Rbal source bal 50
+Vbal source 0 dc 0 ac 1 sin(0 0 {carrier})
+Rbal source bal {r_antenna}
 
 * code bits through 1 kohm, set by the control section
 Vb0 b0_source 0 0
@@ -59,9 +58,9 @@ while code < 256
   end
   ac lin 1 $&carrier $&carrier
   let codes = 0*real(frequency) + code
-  let current = (1 - v(bal))/50
+  let current = (1 - v(bal))/r_antenna
   wrdata bank_stress_codes.txt codes v(bal) current
-  let gamma = abs((v(bal) - 50*current)/(v(bal) + 50*current))
+  let gamma = abs((v(bal) - r_antenna*current)/(v(bal) + r_antenna*current))
   set ac_plot = $curplot
   setplot const
   let gamma_now = {$ac_plot}.gamma
@@ -87,7 +86,7 @@ foreach stress_code $stress_codes
     let bit = bit + 1
   end
   foreach drive_dbm 5 7 9 11 13
-    let amplitude = sqrt(8*50*1e-3*10^($drive_dbm/10))
+    let amplitude = sqrt(8*r_antenna*1e-3*10^($drive_dbm/10))
     alter @vbal[sin] = [ 0 $&amplitude $&carrier ]
     tran 0.5p 1.2n 0.9n
     let codes = 0*time + $stress_code

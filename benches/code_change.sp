@@ -1,11 +1,12 @@
 balance_core code change: the C1 MSB turns off and the C2 MSB turns on at 10 ns
 * An off bit's drain and source charge through rhigh from the off_level rail,
 * whose 260 kohm source recovers slowly after it has filled the bottom MIMs.
-* Both banks see 50 ohm at their pins.
+* Both banks see the antenna termination at their pins.
+.include benches/constants.spice
 Xcore bal term b0 b1 b2 b3 b4 b5 b6 b7 vdd12 0 balance_core
 Vdd12 vdd12 0 {vdd}
-Rbal bal 0 50
-Rterm term 0 50
+Rbal bal 0 {r_antenna}
+Rterm term 0 {r_antenna}
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0

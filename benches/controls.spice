@@ -1,4 +1,6 @@
 * arlet-duplex bench supplies, reference generator, power-down and balance code
+.include benches/constants.spice
+
 * supplies
 Vdd vdd 0 {vdd}
 Vdd12 vdd12 0 {vdd12}
@@ -8,7 +10,6 @@ Vdd12 vdd12 0 {vdd12}
 * generator draws nothing at compliance when the receiver opens IREF. Its knee
 * of 0.3 V is a mirror's headroom. A 30 mV knee left ngspice without a
 * power-down operating point at ss_hot.
-.param reference_current = 100u
 Breference vdd iref i = {reference_current} * tanh((v(vdd) - v(iref)) / 0.3)
 Rreference iref vdd 1meg
 
@@ -34,12 +35,4 @@ Rb5 b5_source b5 1k
 Rb6 b6_source b6 1k
 Rb7 b7_source b7 1k
 
-* code bits
-.param code_b0 = {floor(code/1) - 2*floor(code/2)}
-.param code_b1 = {floor(code/2) - 2*floor(code/4)}
-.param code_b2 = {floor(code/4) - 2*floor(code/8)}
-.param code_b3 = {floor(code/8) - 2*floor(code/16)}
-.param code_b4 = {floor(code/16) - 2*floor(code/32)}
-.param code_b5 = {floor(code/32) - 2*floor(code/64)}
-.param code_b6 = {floor(code/64) - 2*floor(code/128)}
-.param code_b7 = {floor(code/128) - 2*floor(code/256)}
+.include benches/code_bits.spice

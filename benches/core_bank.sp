@@ -2,6 +2,7 @@ balance_core bank admittance at 28 GHz
 * The C1 bank is measured as the current into BAL while TERM sees only its own
 * termination, and the C2 bank as the voltage on TERM for 1 A into it. Iterm also
 * sets 10 mV DC on TERM, which gives rterm_ohm.
+.include benches/constants.spice
 xcore BAL TERM b0 b1 b2 b3 b4 b5 b6 b7 vdd12 0 balance_core
 Vvdd12 vdd12 0 {vdd}
 Vbal BAL 0 dc 0 ac 1
@@ -30,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-let omega = 2*pi*28e9
+let omega = 2*pi*carrier
 
 op
 let rterm_ohm = v(TERM)/0.2m
@@ -44,7 +45,7 @@ set high = "$&high"
 * All bits off. Each plot keeps the top-node voltages, per volt on the bank node,
 * for the bit figures below. core_bank_bits.txt takes each bank's all-off
 * admittance (bit -1) and each bit's on and off admittance.
-ac lin 1 28e9 28e9
+ac lin 1 $&carrier $&carrier
 set offplot1 = $curplot
 let ybank = -i(vbal)
 let utop0 = v(xcore.drain0)
@@ -62,7 +63,7 @@ let yoff = ybank
 wrdata core_bank_bits.txt banks bits yon yoff
 alter vbal acmag = 0
 alter iterm acmag = 1
-ac lin 1 28e9 28e9
+ac lin 1 $&carrier $&carrier
 set offplot2 = $curplot
 let ybank = 1/v(TERM) - 1/$rterm
 let utop0 = v(xcore.drain4)/v(TERM)
@@ -98,7 +99,7 @@ foreach bit 0 1 2 3
   alter vcode$upper dc = $high
   op
 
-  ac lin 1 28e9 28e9
+  ac lin 1 $&carrier $&carrier
   let ybank = -i(vbal)
   let unow = v(xcore.$top1)
   let ytop = (ybank - {$offplot1}.ybank)/({$offplot1}.utop{$bit} - unow)
@@ -120,7 +121,7 @@ foreach bit 0 1 2 3
 
   alter vbal acmag = 0
   alter iterm acmag = 1
-  ac lin 1 28e9 28e9
+  ac lin 1 $&carrier $&carrier
   let ybank = 1/v(TERM) - 1/$rterm
   let unow = v(xcore.$top2)/v(TERM)
   let ytop = (ybank - {$offplot2}.ybank)/({$offplot2}.utop{$bit} - unow)
@@ -151,7 +152,7 @@ foreach bit 0 1 2 3 4 5 6 7
   alter vcode$bit dc = $high
 end
 op
-ac lin 1 28e9 28e9
+ac lin 1 $&carrier $&carrier
 let ybank = -i(vbal)
 let c1_on_ff = imag(ybank)/omega*1e15
 let c1_on_q = imag(ybank)/real(ybank)
@@ -159,7 +160,7 @@ echo "c1_on_ff = $&c1_on_ff"
 echo "c1_on_q = $&c1_on_q"
 alter vbal acmag = 0
 alter iterm acmag = 1
-ac lin 1 28e9 28e9
+ac lin 1 $&carrier $&carrier
 let ybank = 1/v(TERM) - 1/$rterm
 let c2_on_ff = imag(ybank)/omega*1e15
 let c2_on_q = imag(ybank)/real(ybank)

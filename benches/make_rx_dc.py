@@ -40,7 +40,7 @@ def voltage(node):
 
 
 def hbts(cells, cell, net_of, path):
-    """Every npn13G2 below cell: (probe name, collector net, emitter net)."""
+    """Every npn13G2 below cell: (probe name, collector net, base net, emitter net)."""
     found = []
     ports, lines = cells[cell]
     for line in lines:
@@ -48,8 +48,8 @@ def hbts(cells, cell, net_of, path):
         instance = line[0].lower()
         here = f"{path}.{instance}"
         if name == "npn13G2":
-            collector, _, emitter, _ = (net_of(node) for node in nodes)
-            found.append((here, collector, emitter))
+            collector, base, emitter, _ = (net_of(node) for node in nodes)
+            found.append((here, collector, base, emitter))
         elif name in cells:
             inner_ports = cells[name][0]
             mapping = dict(zip(inner_ports, (net_of(node) for node in nodes)))
@@ -66,12 +66,12 @@ def main():
     mapping = {port: BENCH_NETS[port] for port in top_ports}
     devices = hbts(cells, "arlet_rx", lambda node: mapping.get(node, f"xdut.{node.lower()}"), ".xdut")
 
-    lines = ["arlet-duplex rx_dc: every HBT's Vce and current, biased and in power-down",
+    lines = ["arlet-duplex rx_dc: every HBT's Vce and current when biased, and its terminals in power-down",
              "* Written by benches/make_rx_dc.py from the cells in spice/.",
              "* The sign-off row sets VDD to 2.625 V and runs -20 C and 85 C.",
              ".param selft=1 code=135 pd_start=0 pd_end={vdd12} pd_delay=2n",
-             ".param ant_ac=0 ant_amplitude=0 ant_frequency=28e9 second_amplitude=0 second_frequency=28e9",
-             ".param tx_ac=0 tx_amplitude=0 tx_frequency=28e9",
+             ".param ant_ac=0 ant_amplitude=0 ant_frequency={carrier} second_amplitude=0 second_frequency={carrier}",
+             ".param tx_ac=0 tx_amplitude=0 tx_frequency={carrier}",
              ".include benches/sources.spice",
              "Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx",
              "", ".control",
@@ -79,8 +79,8 @@ def main():
              "option method=gear chgtol=3e-14", "",
              "* biased: PD is low at the operating point", "op",
              f"let vce = vector({len(devices)})"]
-    for index, (probe, collector, emitter) in enumerate(devices):
-        label = probe[len(".xdut.xrx."):].replace(".", "_")
+    for index, (probe, collector, _, emitter) in enumerate(devices):
+        label = probe[len(".xdut.xrx."):].replace("xamplifier.", "").replace(".", "_")
         device = f"@q{probe}.qnpn13g2"
         lines += [f"let this = {voltage(collector)} - {voltage(emitter)}",
                   f"let vce[{index}] = this",
@@ -89,13 +89,34 @@ def main():
                   f'echo "ic_{label}_ma = $&current"']
     lines += ["let worst = vecmax(vce)", 'echo "vce_max_v = $&worst"', "",
               "* power-down: a transient, because a failed operating point would hide as one",
-              "tran 100p 100n"]
-    lines.append("let worst = 0")
-    for probe, collector, emitter in devices:
+              "tran 100p 100n",
+              f"let vce_pd = vector({len(devices)})",
+              f"let vbc_pd = vector({len(devices)})"]
+    for index, (_, collector, base, emitter) in enumerate(devices):
         lines += [f"let this = {voltage(collector)} - {voltage(emitter)}",
                   "meas tran this_end find this at=99n",
-                  "if this_end > worst", "  let worst = this_end", "end"]
-    lines += ['echo "vce_pd_max_v = $&worst"', ".endc", ".end", ""]
+                  f"let vce_pd[{index}] = this_end",
+                  f"let this = {voltage(collector)} - {voltage(base)}",
+                  "meas tran this_end find this at=99n",
+                  f"let vbc_pd[{index}] = this_end"]
+    nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
+    lines += ["", "* every net on an HBT terminal, VSS aside", f"let node_pd = vector({len(nodes)})"]
+    for index, node in enumerate(nodes):
+        lines += [f"meas tran this_end find v({node}) at=99n", f"let node_pd[{index}] = this_end"]
+    lines += ["",
+              "* A time past the run's end leaves a meas with its last value, so the",
+              "* figures are printed only when the transient reached its end.",
+              "let run_end = time[length(time) - 1]",
+              "if run_end ge 100n",
+              "  let worst = vecmax(vce_pd)",
+              '  echo "vce_pd_max_v = $&worst"',
+              "  let worst = vecmax(vbc_pd)",
+              '  echo "vbc_pd_max_v = $&worst"',
+              "  let lowest = vecmin(node_pd)",
+              '  echo "hbt_node_pd_min_v = $&lowest"',
+              "else",
+              '  echo "error: the power-down transient stopped at $&run_end s"',
+              "end", ".endc", ".end", ""]
     text = "\n".join(lines)
 
     if len(sys.argv) > 1 and sys.argv[1] == "--print":

@@ -1,7 +1,7 @@
 arlet-duplex rx_ac: isolation over all 256 balance codes, then gain, noise figure and S11 at the best
 .param selft=1 code=0 pd_start=0 pd_end=0 pd_delay=1n
-.param ant_ac=1 ant_amplitude=0 ant_frequency=28e9 second_amplitude=0 second_frequency=28e9
-.param tx_ac=0 tx_amplitude=0 tx_frequency=28e9
+.param ant_ac=1 ant_amplitude=0 ant_frequency={carrier} second_amplitude=0 second_frequency={carrier}
+.param tx_ac=0 tx_amplitude=0 tx_frequency={carrier}
 .include benches/sources.spice
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 
@@ -30,21 +30,21 @@ while code < 256
     let bit = bit + 1
   end
 
-  * ANT and TX drives at 28 GHz, equal available power from 50 and 25 ohm
+  * ANT and TX drives at the carrier, equal available power from r_antenna and r_tx
   alter vant acmag = 1
   alter vtx acmag = 0
-  ac lin 1 28e9 28e9
+  ac lin 1 $&carrier $&carrier
   let ant_rx = v(xdut.xrx.rxp) - v(xdut.xrx.rxn)
   set ant_plot = $curplot
   alter vant acmag = 0
   alter vtx acmag = 1
-  ac lin 1 28e9 28e9
+  ac lin 1 $&carrier $&carrier
   let codes = 0*real(frequency) + code
   let ant_resistance = 0*real(frequency) + const.antenna_resistance
   let vrx_ant = {$ant_plot}.ant_rx
   let vrx_tx = v(xdut.xrx.rxp) - v(xdut.xrx.rxn)
   wrdata rx_ac_codes.txt codes ant_resistance vrx_ant vrx_tx
-  let iso = db(vrx_ant/vrx_tx) + 10*log10(2)
+  let iso = db(vrx_ant/vrx_tx) + 10*log10(ant_resistance/r_tx)
   set tx_plot = $curplot
   setplot const
   let iso_now = {$tx_plot}.iso
@@ -67,7 +67,9 @@ while bit < 8
 end
 alter vant acmag = 1
 alter vtx acmag = 0
-ac lin 5 27e9 29e9
+let band_low = carrier - 1e9
+let band_high = carrier + 1e9
+ac lin 5 $&band_low $&band_high
 let codes = 0*real(frequency) + best_code
 let iant = -i(vant)
 let vout = v(outp) - v(outn)
@@ -75,7 +77,7 @@ wrdata rx_ac_best.txt codes v(ant) iant vout
 destroy all
 
 * noise, referred to the noiseless ANT source
-noise v(outp, outn) vant lin 1 28e9 28e9
+noise v(outp, outn) vant lin 1 $&carrier $&carrier
 setplot noise1
 let codes = 0*frequency + best_code
 wrdata rx_ac_noise.txt codes inoise_spectrum onoise_spectrum

@@ -3,8 +3,8 @@ arlet-duplex rx_pd: supply current in power-down with the reference current appl
 * biased start before power-down then runs without self-heating, which does not
 * bear on a figure taken in power-down.
 .param selft=0 code=135 pd_start=0 pd_end={vdd12} pd_delay=20n
-.param ant_ac=0 ant_amplitude=0 ant_frequency=28e9 second_amplitude=0 second_frequency=28e9
-.param tx_ac=0 tx_amplitude=0 tx_frequency=28e9
+.param ant_ac=0 ant_amplitude=0 ant_frequency={carrier} second_amplitude=0 second_frequency={carrier}
+.param tx_ac=0 tx_amplitude=0 tx_frequency={carrier}
 .include benches/sources.spice
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 
@@ -20,8 +20,8 @@ let supply_current = abs(i(vdd))
 let supply12_current = abs(i(vdd12))
 meas tran idd_avg avg supply_current from=180n to=200n
 meas tran idd12_avg avg supply12_current from=180n to=200n
-meas tran done_end find v(xdut.xrx.xbias.done) at=200n
-meas tran done_bar_end find v(xdut.xrx.xbias.done_bar) at=200n
+meas tran done_end find v(xdut.xrx.xamplifier.xbias.done) at=200n
+meas tran done_bar_end find v(xdut.xrx.xamplifier.xbias.done_bar) at=200n
 let idd_pd = (idd_avg + idd12_avg) * 1e6
 * Armed is done_bar high and done low, so that the start path fires when PD falls.
 let half = 0.5 * mean(v(vdd))

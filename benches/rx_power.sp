@@ -1,7 +1,7 @@
 arlet-duplex rx_power: active power with power-down low
 .param selft=1 code=135 pd_start=0 pd_end=0 pd_delay=1n
-.param ant_ac=0 ant_amplitude=0 ant_frequency=28e9 second_amplitude=0 second_frequency=28e9
-.param tx_ac=0 tx_amplitude=0 tx_frequency=28e9
+.param ant_ac=0 ant_amplitude=0 ant_frequency={carrier} second_amplitude=0 second_frequency={carrier}
+.param tx_ac=0 tx_amplitude=0 tx_frequency={carrier}
 .include benches/sources.spice
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 

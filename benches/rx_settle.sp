@@ -1,9 +1,8 @@
 arlet-duplex rx_settle: output envelope of a 28 GHz antenna tone after power-down is released
-* -40 dBm available from 50 ohm is 6.32 mV peak emf
 * code 0x87 sits mid-range in both banks; settling does not depend on it
 .param selft=1 code=135 pd_start={vdd12} pd_end=0 pd_delay=5n
-.param ant_ac=0 ant_amplitude=6.325m ant_frequency=28e9 second_amplitude=0 second_frequency=28e9
-.param tx_ac=0 tx_amplitude=0 tx_frequency=28e9
+.param ant_ac=0 ant_amplitude={sqrt(8 * r_antenna * 1e-3 * pow(10, -40 / 10))} ant_frequency={carrier} second_amplitude=0 second_frequency={carrier}
+.param tx_ac=0 tx_amplitude=0 tx_frequency={carrier}
 .include benches/sources.spice
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 
@@ -12,10 +11,13 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 save v(outp) v(outn) v(pd) v(ant_source)
+* the cascodes' collectors and emitters, and CT
+save v(xdut.xrx.xamplifier.cp) v(xdut.xrx.xamplifier.cn) v(xdut.xrx.xamplifier.xlna.xp) v(xdut.xrx.xamplifier.xlna.xn) v(xdut.ct)
 
 * power-down released at 5 ns
 tran 1.8p 150n 0 1.8p
 wrdata rx_settle_release.txt v(outp) v(outn) v(pd)
+wrdata rx_settle_cascode.txt v(xdut.xrx.xamplifier.cp) v(xdut.xrx.xamplifier.cn) v(xdut.xrx.xamplifier.xlna.xp) v(xdut.xrx.xamplifier.xlna.xn) v(xdut.ct)
 destroy all
 
 * reference: the settled receiver, started from its PD-low operating point

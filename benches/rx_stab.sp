@@ -6,18 +6,19 @@ arlet-duplex rx_stab: differential two-port ANT to OUT and the common-mode outpu
 
 Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 
-* power amplifier off, 25 ohm
-Rtx tx 0 25
+* power amplifier off
+Rtx tx 0 {r_tx}
 
-* port 1, ANT, 50 ohm
+* port 1, ANT
 Vport1 port1 0 dc 0 ac 1
-Rport1 port1 ant 50
+Rport1 port1 ant {r_antenna}
 
-* port 2, OUTP and OUTN, 50 ohm each: 100 ohm differential, 25 ohm common mode
+* port 2, OUTP and OUTN, half of r_load each, so r_load differential and a
+* quarter of it in common mode
 Vport2p port2p 0 dc 0 ac 0
 Vport2n port2n 0 dc 0 ac 0 180
-Rport2p port2p outp 50
-Rport2n port2n outn 50
+Rport2p port2p outp {r_load/2}
+Rport2n port2n outn {r_load/2}
 Cpad_p outp 0 20f
 Cpad_n outn 0 20f
 

@@ -70,11 +70,12 @@ figure is then in ``signoff/pending``.
      - serious
      - The ``hbt_vce`` row holds with PD low. In power-down every HBT base is held
        low, so a collector faces the collector-base breakdown.
-     - ``rx_dc`` prints ``vce_pd_max_v`` from a power-down transient. The
-       first sign-off run read 2.85 to 3.0 V (schematic): when VCAS falls, the
-       node between an input device and its cascode is pulled to about -0.3 V
-       and is still there 97 ns later, so the cascode holds more than VDD. The
-       figure is a record, not a row.
+     - ``rx_dc`` prints ``vce_pd_max_v`` and ``vbc_pd_max_v`` from a power-down
+       transient. The first sign-off run read 2.85 to 3.0 V (schematic): when
+       VCAS falls, the node between an input device and its cascode was pulled
+       to about -0.3 V and was still there 97 ns later, so the cascode held more
+       than VDD. Those nodes now return to VSS (finding D5), and both figures
+       read 2.625 V at 2.625 V. They are records, not rows.
    * - R7
      - A resistor's ``temp`` does not set its noise temperature in ngspice, so the
        source noise follows the circuit temperature.
@@ -210,14 +211,37 @@ RF switch back its finger count, rfmode = 1 and pre_layout = 0.
      - In power-down the cascodes hold 2.85 to 3.0 V and several bias-cell HBTs
        2.2 to 2.6 V, over the open-base vce_max of 1.6 V.
      - minor
-     - The next work states the power-down criterion (collector-base voltage
-       against vbc_max, no node below VSS) and prints it in rx_dc.
-     - Open. ``rx_dc`` prints vce_pd_max_v as a record.
+     - In power-down every HBT base is held at a low impedance and no device
+       conducts, so the criterion there is the collector-base voltage against
+       the kit's vbc_max of 5.1 V, with no HBT node below VSS. The cascode
+       emitters XP and XN, which VCAS pulled 0.32 V below VSS, return to VSS
+       through 100 kohm (XR3 and XR4 in ``spice/lna.spice``), and the replica's
+       cascode emitter, pulled as far, through 400 kohm (XRreplica_collector in
+       ``spice/bias.spice``). A power-down switch there first left
+       ``rx_settle`` without a power-down operating point at ss_hot
+       (``doc/failures.rst``).
+     - ``rx_dc`` prints ``vbc_pd_max_v`` and ``hbt_node_pd_min_v`` beside
+       ``vce_pd_max_v``. In one run at each corner (``signoff sim
+       signoff/arlet.toml rx_dc --corner tt``, then ss_cold, ss_hot and
+       ff_cold; schematic, with the extracted core), at 2.625 V and at -20 C
+       and 85 C, vbc_pd_max_v read 2.625 V, vce_pd_max_v 2.625 V (2.86 and
+       2.97 V at tt before the fix) and hbt_node_pd_min_v no lower than
+       -6.1 uV. ``rx_pd`` read 0.92 to
+       1.80 uA at 85 C.
    * - D6
      - bias_stability covers only the CT loop.
      - minor
-     - The next work adds the VSINK loop to bias_loop.
-     - Open.
+     - The sink reference senses VSINK through its own pin VSINKS, which the
+       receiver brings out beside VSINK, so that ``bias_loop`` breaks the VSINK
+       loop there as it breaks the CT loop at CTS. Each loop is measured with
+       the other closed, and ``pm_deg`` is the lesser of the two margins.
+     - ``bias_loop`` (row ``bias_stability``) prints each loop's margin and
+       unity-gain frequency. In one run at each corner (``signoff sim
+       signoff/arlet.toml bias_loop --corner tt``, then ss_cold, ss_hot and
+       ff_cold; schematic, with the extracted core) the CT loop read 63.4 to
+       69.7 degrees at 227 to 451 MHz and the VSINK loop 92.3 to 112.9 degrees
+       at 38 to 61 MHz, each with one unity-gain crossing. The VSINK loop has
+       24.6 dB of DC gain at tt but only 8.0 dB at ss_cold.
    * - D7
      - The C2 bank reaches its end for antennas above 50 ohm.
      - minor

@@ -34,14 +34,36 @@ Operating point of the bias cell
 --------------------------------
 
 From a cold start, ngspice's direct Newton iteration does not converge on the
-whole receiver once the bias cell's start latch and its VSINK loop are both
-present, at any corner. Every operating point then falls back to gmin stepping,
-which converges to the one solution but made each of the 768 operating points
-of the first ``rx_ac`` take about 0.5 s (6 minutes a run at ss_cold). We cut the
-code search to two AC runs a code and set ``noopiter`` in ``rx_ac`` and
-``rx_stab``, so that they go straight to gmin stepping. The cause in the cell is
-not found yet. A full set of nodesets at the bias nodes makes direct iteration
-converge at tt and ff_cold but not at ss, so we did not use them.
+receiver at any corner, so every operating point falls back to gmin stepping.
+At tt one operating point of the whole receiver takes 1.44 s that way and 0.70 s
+with ``noopiter``, against 0.15 s for a direct iteration that converges. The
+code searches of ``rx_ac`` and ``duplex`` make 512 operating points a run, so
+most of their CPU time goes here.
+
+We traced the cause with hand runs at tt (schematic). The bias cell alone
+needs gmin stepping, and the LNA, buffer, hybrid and balance network add
+nothing to it. With a nodeset at every node at its solution, direct iteration
+converges in 0.15 s. Removing nodesets one at a time leaves seven that it needs,
+all in the bias cell. They fall in three groups.
+
+- The power-down level shifter's cross-coupled pair (``shift_right``,
+  ``powered_down``) and the start latch's output (``start``). From the all-zero
+  start both sides of each latch are off, which is its metastable point.
+- The reference branch (``reference``). Its only path from the generator is the
+  series power-down switch, which is off at the all-zero start, so the pin
+  carries the full reference current into nothing but gmin.
+- The replica loop (``replica_top``, ``replica_collector``) and the sink rail
+  (``sink_rail_drop``), collector nodes of high-gain loops fed by mirrors.
+
+With the shifter and start logic replaced by ideal levels the cell still needs
+gmin stepping, and so it does with self-heating off in every device. The
+structures are what the cell needs: the latches hold zero current in
+power-down, the series switch opens IREF there, and the loops' gain sets CT and
+VSINK against self-heating. The seven nodesets did not make a robust mend
+either. Rounded to 10 mV, the same values again fell back to gmin stepping.
+We kept the circuit and ``noopiter`` in the benches that make many operating
+points (``rx_ac``, ``rx_stab`` and the model bench's transistor runs), and
+the CPU time stays as the README gives it.
 
 Power-down transients with reltol = 1e-4
 ----------------------------------------
@@ -187,3 +209,30 @@ operating point at ff, 85 C and 2.375 V (x_ff_hot_low), where rx_pd, which
 enters power-down from the biased state, meets its row. That settling figure
 stays open in ``signoff/pending`` until the receiver's operating point is
 mended.
+
+Verilog-A windings stalled the model's transient
+------------------------------------------------
+
+The first model wrote each inductor as a voltage contribution,
+``V(a, b) <+ r * I(a, b) + ddt(l * I(a, b))``. OpenVAF compiled it and AC and
+noise agreed with the schematic's hybrid to nine digits, but every ngspice
+transient stopped with "Timestep too small" within 30 ps, also for one inductor
+into one capacitor. We now hold each winding current as the potential of an
+internal node, ``I(a, b) <+ V(x)`` with ``I(x) <+ r * V(x) - V(a, b) + ddt(l * V(x))``.
+The same one-inductor circuit then runs, and at the 1 ns sample we compared its
+voltage equals that of ngspice's own L and C to ten digits. The hybrid's AC and
+noise are unchanged.
+
+Power-down operating point with a switch on the replica's cascode emitter
+-------------------------------------------------------------------------
+
+In power-down VCAS falls to VSS, and the cascodes' base-emitter capacitance
+pulls their emitters about 0.3 V below VSS, where nothing returns them. We
+first gave the LNA's cascode emitters 100 kohm to VSS and the replica's
+cascode emitter a power-down switch. In the next sign-off run (schematic with
+the extracted core) ``rx_settle`` found no power-down operating point at
+ss_hot: gmin stepping, source stepping and the transient operating point all
+failed. Without that switch the operating point converged. The replica's
+cascode emitter now returns through 400 kohm, like the LNA's, which takes 3 uA
+of the replica's 1 mA when biased. The power-down operating point then
+converged at all four corners in hand runs.

@@ -1,11 +1,14 @@
-"""Draws the PNG plots in doc/ from the tables of a sign-off run.
+"""Draws the PNG plots in doc/ from the tables of a sign-off run and of the records.
 
-    python3 doc/plots.py RX_AC_FOLDER RX_SETTLE_FOLDER SOURCE
+    python3 doc/plots.py run RX_AC_FOLDER RX_SETTLE_FOLDER SOURCE
+    python3 doc/plots.py model MODEL_FOLDER SOURCE
+    python3 doc/plots.py records SOURCE
 
-The folders are the run folders of rx_ac and rx_settle at one corner, for
-example build/signoff/arlet/spec/rx_ac/tt, and SOURCE says what the balance
-network was in that run (schematic or extracted). Each plot names its corner
-and its source.
+The folders are run folders at one corner, for example
+build/signoff/arlet/spec/rx_ac/tt, and SOURCE says what the balance network was
+in that run (schematic or extracted). records reads build/records, where
+make record-vswr and make record-compression leave their runs. Each plot names
+its corner and its source.
 """
 
 import os
@@ -20,8 +23,11 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from arlet.envelope import final_level, peak_envelope  # noqa: E402
-from arlet.post import CARRIER, R_TX, _falling_edge  # noqa: E402
-from arlet.rf import relative_isolation_db  # noqa: E402
+from arlet.post import CARRIER, R_ANT, R_LOAD, R_TX, _falling_edge  # noqa: E402
+from arlet.records import (ANTENNA_POINTS, CORNERS, TRANSISTOR_POWERS_DBM,  # noqa: E402
+                           TX_POWERS_DBM, compression_gains, transistor_compression_gains,
+                           vswr_rows)
+from arlet.rf import noise_figure_db, relative_isolation_db, transducer_gain_db  # noqa: E402
 from arlet.spicedata import read_table  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -73,9 +79,77 @@ def settling(folder, source):
     figure.savefig(os.path.join(HERE, "settling.png"), dpi=100)
 
 
+def gain_and_noise(folder, source):
+    """Gain and noise figure from 26 to 30 GHz, transistors and model, from the model bench."""
+    figure, (gain_axes, noise_axes) = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    for prefix, label, style in (("model_receiver", "transistors", "-"), ("model_rx", "model", "--")):
+        ant = read_table(os.path.join(folder, f"{prefix}_ant.txt"), rows=9)
+        noise = read_table(os.path.join(folder, f"{prefix}_noise.txt"), rows=9)
+        f = np.real(ant["frequency"]) / 1e9
+        gain = [transducer_gain_db(v, R_LOAD, 1.0, R_ANT) for v in ant["vout"]]
+        nf = noise_figure_db(np.real(noise["inoise_spectrum"]), R_ANT)
+        gain_axes.plot(f, gain, style, label=label)
+        noise_axes.plot(f, nf, style, label=label)
+    gain_axes.axhline(7, color="tab:red", lw=0.8)
+    noise_axes.axhline(9, color="tab:red", lw=0.8)
+    gain_axes.set_ylabel("ANT-to-output gain (dB)")
+    noise_axes.set_ylabel("noise figure (dB)")
+    for axes in (gain_axes, noise_axes):
+        axes.set_xlabel("frequency (GHz)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.suptitle(f"Best code, 50 ohm antenna ({corner_of(folder)}, {source})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "gain_noise.png"), dpi=100)
+
+
+def vswr_circle(source):
+    figure, axes = plt.subplots(figsize=(5.2, 3.4))
+    angles = 360.0 * np.arange(ANTENNA_POINTS) / ANTENNA_POINTS
+    for corner in CORNERS:
+        rows = vswr_rows(corner)
+        axes.plot(angles, [row[3] for row in rows], "o-", ms=3, label=corner)
+    axes.axhline(25, color="tab:red", lw=0.8, label="25 dB limit")
+    axes.set_xlabel("antenna reflection angle, VSWR 1.3 (degrees)")
+    axes.set_ylabel("isolation at best code (dB)")
+    axes.set_title(f"Isolation over the VSWR 1.3 circle, model ({source} core)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "vswr_isolation.png"), dpi=100)
+
+
+def compression(source):
+    figure, axes = plt.subplots(figsize=(5.2, 3.4))
+    for corner in CORNERS:
+        gains = compression_gains(corner)
+        axes.plot(TX_POWERS_DBM, gains - gains[0], "o-", ms=3, label=f"model, {corner}")
+    measured = transistor_compression_gains()
+    model_tt = compression_gains("tt")
+    axes.plot(TRANSISTOR_POWERS_DBM, measured - measured[0], "ks", ms=5, mfc="none",
+              label="transistors, tt")
+    axes.set_xlabel("TX power (dBm)")
+    axes.set_ylabel("RX gain change (dB)")
+    axes.set_title(f"RX gain against TX power, ANT at -50 dBm ({source} core)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_ylim(min(-3, float(np.min(model_tt - model_tt[0])) - 0.5), 0.5)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "compression.png"), dpi=100)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[3] not in ("schematic", "extracted"):
+    command = sys.argv[1] if len(sys.argv) > 1 else ""
+    source = sys.argv[-1]
+    if source not in ("schematic", "extracted") or (command, len(sys.argv)) not in (
+            ("run", 5), ("model", 4), ("records", 3)):
         print(__doc__, file=sys.stderr)
         sys.exit(2)
-    isolation_map(sys.argv[1], sys.argv[3])
-    settling(sys.argv[2], sys.argv[3])
+    if command == "run":
+        isolation_map(sys.argv[2], source)
+        settling(sys.argv[3], source)
+    elif command == "model":
+        gain_and_noise(sys.argv[2], source)
+    else:
+        vswr_circle(source)
+        compression(source)

@@ -403,10 +403,10 @@ if {[llength $exceeded]} {
 set top [open spice/arlet_rx.spice]
 set netlist [read $top]
 close $top
-foreach {name instance} {strip_bal_ph Xstrip_bal strip_term_ph Xstrip_term} {
+foreach {name parameter} {strip_bal_ph bal_strip strip_term_ph term_strip} {
     set estimate [format %.1f [lindex $estimates [expr {[lsearch $estimates $name] + 1}]]]
-    if {![regexp "\n$instance \\S+ \\S+ inductor l=(\\S+)p" $netlist -> carried] || $carried != $estimate} {
-        puts stderr "balance_core: spice/arlet_rx.spice must carry $instance at $estimate pH"
+    if {![regexp "\n\\.param \[^\n\]*\\m$parameter = (\\S+)p" $netlist -> carried] || $carried != $estimate} {
+        puts stderr "balance_core: spice/arlet_rx.spice must carry $parameter at $estimate pH"
         exit 1
     }
 }

@@ -1,5 +1,5 @@
 * bias
-.subckt bias IREF PD CT CTS VCAS VSINK VDD VDD12 VSS
+.subckt bias IREF PD CT CTS VCAS VSINK VSINKS VDD VDD12 VSS
 
 * reference and npn mirrors, all at 25 uA per unit
 * The series switch's source sits at the reference level, about 1 V, so at ss
@@ -47,7 +47,7 @@ XRcascode_bottom cascode_low VSS VSS rppd w=1u l=29.2u $ sets VCAS level
 XMsink_rail_diode sink_rail sink_rail VDD VDD sg13_hv_pmos w=120u l=0.5u ng=12 as=22p ad=21p ps=140u pd=135u $ rail diode
 XMsink_source sink_top sink_rail VDD VDD sg13_hv_pmos w=120u l=0.5u ng=12 as=22p ad=21p ps=140u pd=135u $ 50 uA into sink reference
 XRsink_drop sink_top sink_reference_collector VSS rppd w=0.5u l=22.8u $ limits reference Vce
-XQsink_reference sink_reference_collector VSINK sink_reference_emitter VSS npn13G2 Nx=1 selft={selft} $ scaled sink replica
+XQsink_reference sink_reference_collector VSINKS sink_reference_emitter VSS npn13G2 Nx=1 selft={selft} $ scaled sink replica, senses VSINK
 XRsink_reference sink_reference_emitter VSS VSS rppd w=0.5u l=24.2u $ ratioed to the 125 ohm sinks
 XQsink_helper VDD sink_top VSINK VSS npn13G2 Nx=10 selft={selft} $ beta helper for VSINK
 XCsink_compensation sink_top VSS cap_cmim w=10u l=10u $ 150 fF dominant pole
@@ -73,6 +73,10 @@ XMoff_cascode VCAS powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p a
 XMoff_cascode_middle cascode_middle powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds lower diode base
 XMoff_sink VSINK powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ grounds VSINK
 XMoff_replica_top replica_top powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds helper base
+* VCAS drags the replica cascode's emitter below VSS in power-down, and this
+* resistor returns it. A power-down switch there left ngspice without a
+* power-down operating point at ss_hot.
+XRreplica_collector replica_collector VSS VSS rhigh w=0.5u l=124u $ 400 kohm, 3 uA when biased
 XMoff_sink_top sink_top powered_down VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds sink helper base
 XMoff_replica_rail replica_rail running VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ turns rail off
 XMoff_sink_rail sink_rail running VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ turns rail off

@@ -56,12 +56,12 @@ def test_relative_isolation_scales_to_equal_available_power():
 def test_noise_figure_formula():
     # noise equal to the source's own thermal noise at 290 K gives 3 dB
     density = np.sqrt(4 * BOLTZMANN * 290 * 50)
-    assert noise_figure_db(density) == pytest.approx(10 * np.log10(2), abs=1e-6)
+    assert noise_figure_db(density, r_source=50) == pytest.approx(10 * np.log10(2), abs=1e-6)
     # the same density on a 100 ohm source
     assert noise_figure_db(density, r_source=100) == pytest.approx(10 * np.log10(1.5), abs=1e-6)
-    assert noise_figure_db(0.0) == 0.0
+    assert noise_figure_db(0.0, r_source=50) == 0.0
     with pytest.raises(MeasurementError):
-        noise_figure_db(-1e-9)
+        noise_figure_db(-1e-9, r_source=50)
 
 
 def test_mu_of_a_hand_computed_unstable_two_port():
@@ -105,7 +105,7 @@ def test_waves_agree_with_scikit_rf_from_z(run_deck):
     z = voltage @ np.linalg.inv(current)
     z0 = np.tile([50.0, 100.0], (z.shape[0], 1))
     expected = skrf.network.z2s(z, z0, s_def="power")
-    assert np.allclose(two_port_s(forward, reverse), expected, atol=1e-9)
+    assert np.allclose(two_port_s(forward, reverse, z0=(50.0, 100.0)), expected, atol=1e-9)
 
 
 def test_series_resistor_between_unequal_ports(run_deck):
@@ -123,7 +123,7 @@ def test_series_resistor_between_unequal_ports(run_deck):
 def test_dependent_excitations_raise():
     run = (np.ones(3), np.full(3, 0.01), np.full(3, 0.5), np.full(3, -0.01))
     with pytest.raises(MeasurementError, match="not independent"):
-        two_port_s(run, run)
+        two_port_s(run, run, z0=(50, 100))
 
 
 def test_pad_noise_figure_at_85_c(run_deck):

@@ -1,0 +1,56 @@
+"""Bench constants from benches/constants.spice, the one place that sets them."""
+
+import re
+from pathlib import Path
+
+from arlet.errors import MeasurementError
+
+PATH = Path(__file__).resolve().parent.parent / "benches" / "constants.spice"
+NAMES = ("r_antenna", "r_tx", "r_load", "load_capacitance", "carrier", "reference_current")
+
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_PARAM = re.compile(r"\.param\s+(\w+)\s*=\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt]?)",
+                    re.IGNORECASE)
+_CONTROL = re.compile(r"\.csparam\s+(\w+)\s*=\s*\{\s*(\w+)\s*\}", re.IGNORECASE)
+
+
+def read_constants(path=PATH):
+    """The constants by name, in SI units.
+
+    Every line must be a comment, blank, a .param with a plain number, or a
+    .csparam that hands one of those to the control sections.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: file is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+
+    values = {}
+    handed = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        param = _PARAM.fullmatch(line)
+        control = _CONTROL.fullmatch(line)
+        if param:
+            name = param.group(1).lower()
+            if name in values:
+                raise MeasurementError(f"{path}:{number}: {name} is set twice")
+            values[name] = float(param.group(2)) * _SCALE[param.group(3).lower()]
+        elif control and control.group(1).lower() == control.group(2).lower():
+            handed.append((number, control.group(1).lower()))
+        else:
+            raise MeasurementError(f"{path}:{number}: unreadable line {line!r}")
+
+    for number, name in handed:
+        if name not in values:
+            raise MeasurementError(f"{path}:{number}: .csparam {name} has no .param")
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no .param for {', '.join(missing)}")
+    return values

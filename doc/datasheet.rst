@@ -1,0 +1,246 @@
+arlet-duplex datasheet
+======================
+
+arlet-duplex is the receive half of an electrical balance duplexer for a
+28 GHz full-duplex transceiver on IHP SG13G2. The PA drives the centre tap of a
+lumped hybrid transformer. The antenna sits on one end of the primary and a
+tunable pi balance network on the other, and when the network mimics the
+antenna, the TX currents cancel in the secondary. The receive signal reaches a
+differential npn13G2 cascode LNA and an emitter-follower buffer that drives the
+100 ohm mixer input. A bias cell with power-down and a latched fast-charge path
+sets the LNA through a replica of its input device. The balance network and its
+switch drivers form the drawn core, balance_core.
+
+Block diagram
+-------------
+
+::
+
+                    TX (PA, 25 ohm)
+                          |
+    ANT --[110 fF]-- Lp1 -+- Lp2 --[110 fF]-- BAL ---+--------------+
+                   :  hybrid, k = 0.75, Q = 12 :     |              |
+    RXP --- Ls1 ---+--- Ls2 --- RXN             8.3 pH strip    Lser 190 pH
+     |             CT                                |              |
+     |                                            C1 bank      8.6 pH strip
+     |                                          (B0 to B3)          |
+     |                                                      C2 bank (B4 to B7)
+     |                                                      and 50 ohm to VSS
+     |                               balance_core: banks, drivers, termination
+    lna: npn13G2 cascode pair, 60 pH degeneration, 400 pH tanks with 200 ohm
+     |
+    buffer: emitter followers, 4 mA sinks, 27 ohm series --> OUTP, OUTN
+
+    bias: IREF mirrors, replica and beta helpers --> CT, VCAS, VSINK; PD shifter
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Domain
+     - Function
+   * - TX
+     - RF input
+     -
+     - PA output, into the hybrid primary's centre tap, 25 ohm source
+   * - ANT
+     - RF
+     -
+     - antenna, 50 ohm
+   * - OUTP, OUTN
+     - RF output
+     - 2.5 V
+     - to the mixer, 100 ohm differential
+   * - B0 to B3
+     - digital input
+     - 1.2 V
+     - C1 bank on BAL, 1 puts a capacitor in
+   * - B4 to B7
+     - digital input
+     - 1.2 V
+     - C2 bank on the termination side
+   * - PD
+     - digital input
+     - 1.2 V
+     - power-down, active high
+   * - IREF
+     - bias input
+     - 2.5 V
+     - reference current sourced into the pin
+   * - VDD, VDD12, VSS
+     - supplies
+     -
+     - 2.5 V, 1.2 V, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - VDD
+     - 2.375 to 2.625 V (HBT voltages are checked at 2.625 V)
+   * - VDD12
+     - 1.14 to 1.26 V
+   * - Temperature
+     - -20 to 85 C
+   * - Reference current
+     - 100 uA sourced into IREF from VDD, with at least 0.3 V of compliance
+       headroom. The pin sits at 0.96 V at tt.
+   * - IREF in power-down
+     - The series switch opens the pin, so the receiver draws nothing from the
+       reference. The generator then rests at its compliance limit.
+   * - Output common-mode level
+     - 1.60 V on OUTP and OUTN at tt (operating point of the schematic with the
+       extracted core, hand run). The mixer input must accept it DC coupled.
+   * - TX power rating
+     - +10 dBm at TX. The limiting pair is the drain to body of the C1 MSB's
+       switch (XSW3) at the 50 ohm code, which reaches the kit's 1.6 V at
+       +12.1 to +12.8 dBm (``bank_stress``, extracted core alone).
+   * - Power-down voltage criterion
+     - In power-down every HBT base is held at a low impedance and no device
+       conducts, so the open-base Vce limit does not apply. The criterion is the
+       collector-base voltage against the kit's vbc_max of 5.1 V, with no HBT
+       node below VSS.
+
+Performance
+-----------
+
+Each row of the specification at each corner of the lock. "Transistors,
+extracted core" means lna, buffer and bias as schematics with balance_core's
+extracted view (Magic's capacitance, with each RF switch merged back into one
+device of its finger count with rfmode = 1). The corners are tt (2.5 V, 27 C),
+ss_cold (2.375 V, -20 C), ss_hot (2.375 V, 85 C) and ff_cold (2.625 V, -20 C).
+Power-down current runs at 85 C and the HBT Vce row at 2.625 V at -20 C and
+85 C, and the mismatch row runs ten samples at tt.
+
+.. include:: datasheet_results.rst
+
+The rows marked stretch are printed and gate nothing. isolation_wideband is
+missed: one code holds at least 17.5 dB from 26 to 30 GHz on the model, where the
+stretch row asks for 20 dB.
+
+Power-down
+----------
+
+In power-down (rx_dc, 2.625 V, -20 C and 85 C, one run at each corner) the
+largest collector-base voltage of any HBT is 2.63 V, against vbc_max of 5.1 V,
+and the least voltage on any HBT terminal is -6.1 uV. The cascode emitters were pulled 0.3 V below
+VSS before 100 kohm returns went in (``doc/failures.rst``). The receiver draws
+at most 1.8 uA at 85 C with the reference current applied (powerdown_current).
+After release, while VCAS still lags CT, the largest cascode Vce is 1.39 to
+1.44 V (rx_settle's record cascode_vce_release_max_v, schematic with the
+extracted core, one run at each corner).
+
+Model
+-----
+
+``veriloga/arlet_rx.va`` holds the receive path as equations: the hybrid's four
+coupled half-windings, the balance network with each bank as its all-off
+capacitance and Q plus each bit's step in capacitance with its own Q, and the
+LNA with its buffer as a differential transconductor with tanh compression,
+shunt input and output admittances and one white input noise voltage.
+``make veriloga`` compiles it with OpenVAF. The model bench fits it at each
+corner from two block runs on transistors at that corner: ``core_bank`` on the
+extracted balance_core, and ``model_amplifier``, the LNA, buffer and bias
+driven at the LNA input (AC, noise and six tone amplitudes). It then finds the
+best code on the model, runs the receiver on transistors at that code and
+compares. The gain error is the row model_gain. The noise figure and the input
+1 dB compression point are records.
+
+.. include:: datasheet_model.rst
+
+The model's noise figure is 0.1 to 0.2 dB above the transistors', because it
+holds the amplifier's noise as a voltage alone. Its compression point agrees
+because the tanh limit is fitted to the amplifier's own compression.
+
+Isolation and the code step
+---------------------------
+
+Isolation is bounded by the code step (design review D8). At tt one C1 LSB
+moves r, the LNA-input voltage for a 1 V TX drive over that for a 1 V ANT
+drive, by 0.097 and one C2 LSB by 0.031, nearly at right angles. The worst
+placement then leaves abs(r) = 0.051, which is 25.9 dB, or 28.9 dB at equal
+available power. With the route inductance of the drawn core, the largest code
+step is 1.21 LSB (``doc/records/bank_steps.rst``).
+
+Records
+-------
+
+The records too long for CI are under ``doc/records``, each with the run that
+made it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Make target
+     - Source
+     - Result
+   * - ``vswr.rst``
+     - ``make record-vswr``
+     - model, fitted on the extracted core
+     - all 64 cases met at the four corners, with the least isolation 26.4 dB
+       (ss_cold) and the best code at least 1 LSB from every bank end
+   * - ``compression.rst``
+     - ``make record-compression``
+     - model, with three powers on transistors at tt
+     - at +15 dBm TX the RX gain falls by 0.04 dB at tt and by 0.41 to
+       0.71 dB at the other corners. On transistors at tt it rises by 0.07 dB
+       at +15 dBm, and the model reads 0.08 to 0.18 dB under the transistors.
+   * - ``bank_large_signal.rst``
+     - ``make record-bank``
+     - extracted core
+     - Z_BAL stays within 0.05 of its small-signal reflection coefficient up
+       to +15 dBm TX at tt and ss_hot, the top of the sweep.
+   * - ``coverage.rst``
+     - ``make coverage``
+     - transistors, extracted core
+     - rx_ac at eight antennas on the VSWR 1.3 circle at tt, ss_cold and
+       ss_hot. All 24 cases met, 26.4 to 48.7 dB.
+   * - ``bank_steps.rst``
+     - ``make bank-steps``
+     - schematic core with the layout's routes
+     - largest code step 1.21 LSB
+   * - ``crossed_corners.rst``
+     - ``make crossed``
+     - transistors, extracted core
+     - every block's shortest benches at four crossed corners, met except
+       settling at ff, 85 C, 2.375 V, which has no power-down operating point
+       with self-heating on
+
+Plots
+-----
+
+Drawn by ``doc/plots.py`` from the run folders named in each title.
+
+.. image:: isolation_map.png
+.. image:: gain_noise.png
+.. image:: vswr_isolation.png
+.. image:: compression.png
+.. image:: settling.png
+.. image:: balance_core_layout.png
+
+Not covered
+-----------
+
+- The hybrid transformer, the tank and degeneration inductors and Lser are
+  lumped models with the specification's Q. They are not drawn, and no
+  electromagnetic simulation backs them.
+- lna, buffer and bias are schematics with estimated wire loads. Only
+  balance_core is drawn and extracted, and Magic extracts capacitance only.
+- Noise is from ngspice's .noise. Devices are silent in the transients.
+- The operating point takes gmin stepping at every corner
+  (``doc/failures.rst``).
+- Settling at ff, 85 C and 2.375 V, outside the locked corners, has no figure.
+- The TX rating of +10 dBm leaves 0.16 to 0.23 V of margin on the bank's
+  switches. The +15 dBm of the reference thesis "Ka-band Full Duplex System with
+  Electrical Balance Duplexer" (Section 3.2) is not reached.
+- Isolation at 26 to 30 GHz with one code is 17.5 to 18.1 dB on the model, under
+  the 20 dB stretch row.

@@ -1,0 +1,74 @@
+import shutil
+import subprocess
+
+import pytest
+
+from arlet import MeasurementError
+from arlet.constants import NAMES, PATH, read_constants
+from conftest import CASES
+
+
+def test_known_values_with_their_suffixes():
+    values = read_constants(CASES / "constants_known.spice")
+    assert values["r_antenna"] == 75
+    assert values["r_tx"] == 12.5
+    assert values["r_load"] == 200
+    assert values["load_capacitance"] == pytest.approx(35e-15, rel=1e-12)
+    assert values["carrier"] == 60e9
+    assert values["reference_current"] == pytest.approx(50e-6, rel=1e-12)
+
+
+def test_garbled_value_names_its_line():
+    with pytest.raises(MeasurementError, match=r"constants_garbled\.spice:3: unreadable line"):
+        read_constants(CASES / "constants_garbled.spice")
+
+
+def test_missing_constant_is_named():
+    with pytest.raises(MeasurementError, match="no .param for r_load"):
+        read_constants(CASES / "constants_missing.spice")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="file is missing"):
+        read_constants(tmp_path / "constants.spice")
+
+
+def test_constant_set_twice_fails(tmp_path):
+    path = tmp_path / "constants.spice"
+    text = (CASES / "constants_known.spice").read_text()
+    path.write_text(text + ".param r_tx = 25\n")
+    with pytest.raises(MeasurementError, match="r_tx is set twice"):
+        read_constants(path)
+
+
+def test_control_section_copy_needs_its_param(tmp_path):
+    path = tmp_path / "constants.spice"
+    text = (CASES / "constants_known.spice").read_text()
+    path.write_text(text + ".csparam r_source = {r_source}\n")
+    with pytest.raises(MeasurementError, match="r_source has no .param"):
+        read_constants(path)
+
+
+def test_ngspice_reads_the_bench_file_as_we_do(tmp_path):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "echo.sp"
+    lines = ["constants as ngspice reads them", f".include {PATH}"]
+    lines += [f".csparam echo_{name} = {{{name}}}" for name in NAMES]
+    lines += ["R1 1 0 1", ".control", "op"]
+    lines += [f'echo "{name} = $&echo_{name}"' for name in NAMES]
+    lines += [".endc", ".end", ""]
+    deck.write_text("\n".join(lines))
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in NAMES:
+            printed[name] = float(value)
+    ours = read_constants()
+    assert set(printed) == set(NAMES)
+    for name in NAMES:
+        assert printed[name] == pytest.approx(ours[name], rel=1e-9), name
