@@ -102,7 +102,8 @@ Operating conditions
    * - TX power rating
      - +10 dBm at TX. The limiting pair is the drain to body of the C1 MSB's
        switch (XSW3) at the 50 ohm code, which reaches the kit's 1.6 V at
-       +12.1 to +12.8 dBm (``bank_stress``, extracted core alone).
+       +12.1 to +12.8 dBm (``bank_stress``, extracted core alone, in the
+       sign-off run of commit 3d81be0).
    * - Power-down voltage criterion
      - In power-down every HBT base is held at a low impedance and no device
        conducts, so the open-base Vce limit does not apply. The criterion is the
@@ -123,20 +124,20 @@ Power-down current runs at 85 C and the HBT Vce row at 2.625 V at -20 C and
 .. include:: datasheet_results.rst
 
 The rows marked stretch are printed and gate nothing. isolation_wideband is
-missed: one code holds at least 17.5 dB from 26 to 30 GHz on the model, where the
+missed: one code holds at least 17.4 dB from 26 to 30 GHz on the model, where the
 stretch row asks for 20 dB.
 
 Power-down
 ----------
 
-In power-down (rx_dc, 2.625 V, -20 C and 85 C, one run at each corner) the
-largest collector-base voltage of any HBT is 2.63 V, against vbc_max of 5.1 V,
-and the least voltage on any HBT terminal is -6.1 uV. The cascode emitters were pulled 0.3 V below
-VSS before 100 kohm returns went in (``doc/failures.rst``). The receiver draws
+In the sign-off run of commit 3d81be0 (rx_dc, 2.625 V, -20 C and 85 C at each
+corner, schematic with the extracted core) the largest collector-base voltage of
+any HBT in power-down is 2.63 V, against vbc_max of 5.1 V, and the least voltage
+on any HBT terminal is -6.1 uV. The cascode emitters were pulled 0.3 V below
+VSS before the 100 and 400 kohm returns went in (``doc/failures.rst``). The receiver draws
 at most 1.8 uA at 85 C with the reference current applied (powerdown_current).
 After release, while VCAS still lags CT, the largest cascode Vce is 1.39 to
-1.44 V (rx_settle's record cascode_vce_release_max_v, schematic with the
-extracted core, one run at each corner).
+1.44 V (rx_settle's record cascode_vce_release_max_v in the same run).
 
 Model
 -----
@@ -156,9 +157,12 @@ compares. The gain error is the row model_gain. The noise figure and the input
 
 .. include:: datasheet_model.rst
 
-The model's noise figure is 0.1 to 0.2 dB above the transistors', because it
-holds the amplifier's noise as a voltage alone. Its compression point agrees
-because the tanh limit is fitted to the amplifier's own compression.
+The model's noise figure is 0.13 to 0.20 dB above the transistors'. It holds
+the amplifier's noise as one input voltage, fitted with the input shorted, and
+no input noise current. The two compression points agree within 0.01 dB by
+construction: the tanh limit is fitted to the amplifier block's compression,
+and the transistor figure is that block's compression point referred to ANT
+through the transistor receiver's transfer at the same code.
 
 Isolation and the code step
 ---------------------------
@@ -193,7 +197,7 @@ made it.
      - model, with three powers on transistors at tt
      - at +15 dBm TX the RX gain falls by 0.04 dB at tt and by 0.41 to
        0.71 dB at the other corners. On transistors at tt it rises by 0.07 dB
-       at +15 dBm, and the model reads 0.08 to 0.18 dB under the transistors.
+       at +15 dBm, and the model reads 0.08 to 0.19 dB under the transistors.
    * - ``bank_large_signal.rst``
      - ``make record-bank``
      - extracted core
@@ -218,7 +222,10 @@ made it.
 Plots
 -----
 
-Drawn by ``doc/plots.py`` from the run folders named in each title.
+Drawn by ``doc/plots.py``. The isolation map, settling and gain and noise
+plots come from the tt run folders of the sign-off run of commit 3d81be0, the
+VSWR and compression plots from the runs of ``make record-vswr`` and
+``make record-compression``, and the layout from ``doc/layout_plot.py``.
 
 .. image:: isolation_map.png
 .. image:: gain_noise.png
@@ -242,5 +249,5 @@ Not covered
 - The TX rating of +10 dBm leaves 0.16 to 0.23 V of margin on the bank's
   switches. The +15 dBm of the reference thesis "Ka-band Full Duplex System with
   Electrical Balance Duplexer" (Section 3.2) is not reached.
-- Isolation at 26 to 30 GHz with one code is 17.5 to 18.1 dB on the model, under
+- Isolation at 26 to 30 GHz with one code is 17.4 to 18.1 dB on the model, under
   the 20 dB stretch row.

@@ -34,8 +34,9 @@ MODEL_FIGURES = (("code", "best code on the model", "{:.0f}"),
                  ("wide_code", "code of the wideband isolation", "{:.0f}"),
                  ("iso_wide_db", "least isolation 26 to 30 GHz, model (dB)", "{:.1f}"))
 
-# where each bench's figure comes from, in the project's terms
+# where each figure comes from, in the project's terms, by figure and then by bench
 SOURCES = {
+    "model.iso_wide_db": "model fitted on the extracted core",
     "model": "model against transistors, extracted core",
     "balance_core": "drawn core layout",
     "bank_stress": "extracted core alone",
@@ -99,7 +100,7 @@ def limit_text(row):
 
 def source_text(row):
     bench = row["figure"].split(".")[0]
-    return SOURCES.get(bench, "transistors, extracted core")
+    return SOURCES.get(row["figure"], SOURCES.get(bench, "transistors, extracted core"))
 
 
 def table(run_name, signoff_folder):
@@ -116,9 +117,11 @@ def table(run_name, signoff_folder):
         "     - Source",
     ] + [f"     - {corner}" for corner in CORNERS]
     for configuration in CONFIGURATIONS:
-        limits = os.path.join(ROOT, "signoff", f"{configuration}.limits.toml")
+        rows = []
+        for name in (f"{configuration}.limits.toml", f"{configuration}.toml"):
+            rows += rows_of(os.path.join(ROOT, "signoff", name))
         values = values_of(os.path.join(signoff_folder, configuration))
-        for row in rows_of(limits):
+        for row in rows:
             found = values.get(row["name"], {})
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
             lines += [f"   * - {name}", f"     - {limit_text(row)}", f"     - {source_text(row)}"]

@@ -129,7 +129,7 @@ figure is then in ``signoff/pending``.
      - serious
      - It held: the first cut, with the tank resistor across the collectors,
        oscillated in common mode at 45 GHz with 1.8 V peak to peak. The tank is
-       now loaded from each collector to VDD. ``mu_min`` includes 1/|S| of the
+       now loaded from each collector to VDD. ``mu_min`` includes 1/abs(S) of the
        outputs driven together, and ``rx_settle`` fails on a sustained
        oscillation of V(OUTP) + V(OUTN).
      - ``rx_stab`` (``cm_inverse_reflection_min``) and ``rx_settle``

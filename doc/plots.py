@@ -110,6 +110,7 @@ def vswr_circle(source):
         rows = vswr_rows(corner)
         axes.plot(angles, [row[3] for row in rows], "o-", ms=3, label=corner)
     axes.axhline(25, color="tab:red", lw=0.8, label="25 dB limit")
+    axes.set_ylim(20, None)
     axes.set_xlabel("antenna reflection angle, VSWR 1.3 (degrees)")
     axes.set_ylabel("isolation at best code (dB)")
     axes.set_title(f"Isolation over the VSWR 1.3 circle, model ({source} core)", fontsize=9)
@@ -121,9 +122,10 @@ def vswr_circle(source):
 
 def compression(source):
     figure, axes = plt.subplots(figsize=(5.2, 3.4))
-    for corner in CORNERS:
+    # ss_cold and ff_cold nearly coincide, so each corner has its own line style
+    for corner, style in zip(CORNERS, ("o-", "s--", "^-", "v:")):
         gains = compression_gains(corner)
-        axes.plot(TX_POWERS_DBM, gains - gains[0], "o-", ms=3, label=f"model, {corner}")
+        axes.plot(TX_POWERS_DBM, gains - gains[0], style, ms=3, label=f"model, {corner}")
     measured = transistor_compression_gains()
     model_tt = compression_gains("tt")
     axes.plot(TRANSISTOR_POWERS_DBM, measured - measured[0], "ks", ms=5, mfc="none",

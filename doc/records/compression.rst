@@ -98,9 +98,9 @@ the model.
      - -0.08
    * - +5.0
      - 11.21
-     - 11.34
+     - 11.33
      - -0.13
    * - +15.0
-     - 11.18
+     - 11.17
      - 11.36
-     - -0.18
+     - -0.19

@@ -32,8 +32,14 @@ The model bench (`model`) fits `veriloga/arlet_rx.va` at each corner from
 block runs on transistors at that corner and compares its gain at 28 GHz with
 the receiver's at the model's best code. The row `model_gain` holds it to 1 dB.
 
+In `.ci/run` on a clean clone of commit 3d81be0 both configurations ended
+SIGNOFF PASS, and the datasheet's tables come from that run. The one open item
+is settling at a crossed corner outside the locked set (ff, 85 C, 2.375 V),
+where rx_settle finds no power-down operating point.
+
 Only SIGNOFF PASS is signed off. `signoff/pending` lists every item of the
-specification that is not met or not built, with its reason and best figure.
+specification that is not met or not built, with its reason and best figure,
+and `.ci/run` prints it at the end.
 
 ## Commands
 
@@ -77,31 +83,33 @@ PASS is signed off.
 
 CPU time of one run of each bench at tt with the extracted core (user plus
 system, ngspice and post script together), measured with `/usr/bin/time` on
-`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, with up to ten benches
-running at once on 8 cores:
+`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` while other runs
+shared the machine. The same rx_stab run took 168 to 446 s under different
+loads, so the figures are rough.
 
 | bench | configuration | CPU (s) | runs in one CI sign-off |
 |---|---|---|---|
-| rx_ac | arlet | 544 | 14 (four corners, ten mismatch samples) |
-| duplex | arlet | 608 | 1 |
-| rx_settle | arlet | 408 | 4 |
-| rx_stab | arlet | 183 | 4 |
-| bank_stress | balance_core | 325 | 4 |
-| rx_ip3 | arlet | 77 | 4 |
-| rx_dc | arlet | 29 | 8 (two temperatures) |
+| rx_ac | arlet | 333 to 514 | 14 (four corners, ten mismatch samples) |
+| duplex | arlet | 656 | 1 |
+| rx_settle | arlet | 592 | 4 |
+| rx_stab | arlet | 187 to 446 | 4 |
+| bank_stress | balance_core | 306 | 4 |
+| rx_ip3 | arlet | 70 | 4 |
+| model | arlet | 61 | 4, and twice more for the planted mirror fault |
+| rx_dc | arlet | 24 | 8 (two temperatures) |
 | rx_pd | arlet | 19 | 8 (with the planted fault's rerun) |
-| rx_power | arlet | 12 | 1 |
-| bias_loop | arlet | 9 | 4 |
+| rx_power | arlet | 14 | 2 (with the planted fault's rerun) |
+| bias_loop | arlet | 13 | 4 |
 
-Drawing the core and building its extracted view (`make extracted`) takes 6 s.
-Most of the time of `rx_ac`, `rx_stab`, `rx_settle` and `duplex` goes into gmin
-stepping, because direct Newton does not converge on the bias cell's operating
-point. `.ci/run` on a clean clone, with both configurations signing off side by
-side on 8 cores, took 1593 s (27 minutes) of wall time and 9 505 s (158 minutes)
-of user CPU in the run that made the results above. The wall time varies from
-run to run. Four runs of the same circuit took 1593 s, 1829 s, 1991 s and
-2338 s, and three of them were over the 30-minute aim. The fix is the operating
-point of the bias cell, which is the next work on the design.
+Drawing the core and building its extracted view (`make extracted`) takes 6 s,
+and compiling the model 1 s. Most of the time of `rx_ac`, `rx_stab`,
+`rx_settle` and `duplex` goes into gmin stepping, because direct Newton does not
+converge on the bias cell's operating point. `doc/failures.rst` gives the cause
+as far as we traced it. `.ci/run` on a clean clone of commit 3d81be0 took
+1909 s (32 minutes) of wall time and 11 057 s of user CPU, with both
+configurations signing off side by side on 8 cores while a record's transistor
+transients ran beside it for its first 25 minutes. Earlier runs of this flow
+took 1593 to 2338 s, so the 30-minute aim is met only in some runs.
 
 The IIP3 figures moved by up to 0.16 dB (at ss_hot) between those runs when only
 the order of the bench's source lines changed. The third-order products sit
