@@ -6,7 +6,8 @@ from pathlib import Path
 from arlet.errors import MeasurementError
 
 PATH = Path(__file__).resolve().parent.parent / "benches" / "constants.spice"
-NAMES = ("r_antenna", "r_tx", "r_load", "load_capacitance", "carrier", "reference_current")
+NAMES = ("r_antenna", "r_tx", "r_load", "load_capacitance", "carrier", "reference_current",
+         "antenna_reflection", "ant_offset", "ip3_spacing", "band_low", "band_high", "band_points")
 
 _SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}

@@ -20,13 +20,12 @@ import numpy as np
 
 from arlet.codes import bank_values
 from arlet.errors import MeasurementError
-from arlet.post import R_ANT, rx_ac
+from arlet.post import ANTENNA_REFLECTION, R_ANT, rx_ac
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/arlet.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot")
 ANTENNAS = range(1, 9)
-REFLECTION = 0.13
 EDGE_NEEDED = 1
 OUT = os.path.join("build", "coverage")
 RECORD = os.path.join("doc", "records", "coverage.rst")
@@ -36,7 +35,7 @@ def antenna_impedance(antenna):
     """The antenna that the deck models for its parameter antenna."""
     if antenna == 0:
         return complex(R_ANT)
-    gamma = REFLECTION * np.exp(1j * np.pi / 4 * (antenna - 1))
+    gamma = ANTENNA_REFLECTION * np.exp(1j * np.pi / 4 * (antenna - 1))
     return complex(R_ANT * (1 + gamma) / (1 - gamma))
 
 

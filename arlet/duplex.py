@@ -6,13 +6,13 @@ import numpy as np
 
 from arlet.decks import run_command, simulate, spiceinit
 from arlet.errors import MeasurementError
-from arlet.post import CARRIER, R_ANT, R_LOAD, R_TX, rx_ac
+from arlet.post import ANT_OFFSET, CARRIER, R_ANT, R_LOAD, R_TX, rx_ac
 from arlet.rf import transducer_gain_db
 from arlet.spicedata import read_table
 from arlet.tones import tone_amplitudes
 
 TX_TONE = CARRIER
-ANT_TONE = CARRIER + 250e6
+ANT_TONE = CARRIER + ANT_OFFSET
 WINDOW = 8e-9
 
 

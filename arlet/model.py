@@ -9,14 +9,12 @@ from arlet.decks import MODEL_OSDI, run_command, simulate, spiceinit
 from arlet.errors import MeasurementError
 from arlet.fit import (amplifier_parameters, bank_parameters, compression_amplitude,
                        model_card, tanh_compression_ratio)
-from arlet.post import CARRIER, LOAD_CAPACITANCE, R_ANT, R_LOAD, R_TX
+from arlet.post import BAND, BAND_POINTS, CARRIER, LOAD_CAPACITANCE, R_ANT, R_LOAD, R_TX
 from arlet.rf import noise_figure_db, relative_isolation_db, transducer_gain_db
 from arlet.spicedata import read_table
 from arlet.tones import tone_amplitudes
 
-SWEEP_POINTS = 9
 CODES = 256
-WIDE_BAND = (26e9, 30e9)
 TONE_WINDOW = (1e-9, 2e-9)
 
 # balance_core.toml's corners name the 1.2 V driver supply vdd; here it is vdd12
@@ -66,8 +64,8 @@ def tone_gains(table, drive_name, output_name, input_name=None):
 
 def fit_amplifier(folder):
     simulate(folder, "amplifier", "model_amplifier.sp")
-    forward = read_table(os.path.join(folder, "model_amplifier_forward.txt"), rows=SWEEP_POINTS)
-    output = read_table(os.path.join(folder, "model_amplifier_output.txt"), rows=SWEEP_POINTS)
+    forward = read_table(os.path.join(folder, "model_amplifier_forward.txt"), rows=BAND_POINTS)
+    output = read_table(os.path.join(folder, "model_amplifier_output.txt"), rows=BAND_POINTS)
     noise = read_table(os.path.join(folder, "model_amplifier_noise.txt"), rows=1)
     row = _carrier_row(forward["frequency"])
     omega = 2 * np.pi * CARRIER
@@ -103,11 +101,11 @@ def best_codes(codes, frequency, iso):
     The rows are every code at every frequency of one sweep, code by code.
     """
     codes = np.rint(np.real(codes)).astype(int)
-    if codes.size != CODES * SWEEP_POINTS:
-        raise MeasurementError(f"the search holds {codes.size} rows, not {CODES * SWEEP_POINTS}")
-    codes = codes.reshape(CODES, SWEEP_POINTS)
-    frequency = np.real(frequency).reshape(CODES, SWEEP_POINTS)
-    iso = np.asarray(iso, dtype=float).reshape(CODES, SWEEP_POINTS)
+    if codes.size != CODES * BAND_POINTS:
+        raise MeasurementError(f"the search holds {codes.size} rows, not {CODES * BAND_POINTS}")
+    codes = codes.reshape(CODES, BAND_POINTS)
+    frequency = np.real(frequency).reshape(CODES, BAND_POINTS)
+    iso = np.asarray(iso, dtype=float).reshape(CODES, BAND_POINTS)
     if not np.all(codes == np.arange(CODES)[:, None]):
         raise MeasurementError("the search does not hold every code once, in order")
     if not np.all(frequency == frequency[0]):
@@ -115,7 +113,7 @@ def best_codes(codes, frequency, iso):
     if not np.all(np.isfinite(iso)):
         raise MeasurementError("an isolation figure is not finite")
     carrier = _carrier_row(frequency[0])
-    band = (frequency[0] >= WIDE_BAND[0] - 1e6) & (frequency[0] <= WIDE_BAND[1] + 1e6)
+    band = (frequency[0] >= BAND[0] - 1e6) & (frequency[0] <= BAND[1] + 1e6)
     best = int(np.argmax(iso[:, carrier]))
     least = iso[:, band].min(axis=1)
     wide = int(np.argmax(least))
@@ -125,14 +123,14 @@ def best_codes(codes, frequency, iso):
 
 def search(folder):
     simulate(folder, "search", "model_search.sp")
-    table = read_table(os.path.join(folder, "model_search.txt"), rows=CODES * SWEEP_POINTS)
+    table = read_table(os.path.join(folder, "model_search.txt"), rows=CODES * BAND_POINTS)
     iso = relative_isolation_db(table["vrx_ant"], table["vrx_tx"], 1.0, R_ANT, 1.0, R_TX)
     return best_codes(table["codes"], table["frequency"], np.real(iso))
 
 
 def gain_and_transfer(folder, prefix):
-    ant = read_table(os.path.join(folder, f"{prefix}_ant.txt"), rows=SWEEP_POINTS)
-    noise = read_table(os.path.join(folder, f"{prefix}_noise.txt"), rows=SWEEP_POINTS)
+    ant = read_table(os.path.join(folder, f"{prefix}_ant.txt"), rows=BAND_POINTS)
+    noise = read_table(os.path.join(folder, f"{prefix}_noise.txt"), rows=BAND_POINTS)
     row = _carrier_row(ant["frequency"])
     if not np.allclose(np.real(noise["frequency"]), np.real(ant["frequency"])):
         raise MeasurementError(f"{prefix}: the noise and gain sweeps differ")
@@ -168,8 +166,8 @@ def main():
 
     simulate(folder, "receiver", "model_receiver.sp", f".param code={code}\n")
     transistors = gain_and_transfer(folder, "model_receiver")
-    ant = read_table(os.path.join(folder, "model_receiver_ant.txt"), rows=SWEEP_POINTS)
-    tx = read_table(os.path.join(folder, "model_receiver_tx.txt"), rows=SWEEP_POINTS)
+    ant = read_table(os.path.join(folder, "model_receiver_ant.txt"), rows=BAND_POINTS)
+    tx = read_table(os.path.join(folder, "model_receiver_tx.txt"), rows=BAND_POINTS)
     row = _carrier_row(ant["frequency"])
     iso_transistor = relative_isolation_db(ant["vrx"][row], tx["vrx"][row], 1.0, R_ANT, 1.0, R_TX)
     # the block's compression amplitude at the LNA input, referred to ANT

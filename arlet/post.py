@@ -29,6 +29,11 @@ R_TX = _CONSTANTS["r_tx"]
 R_LOAD = _CONSTANTS["r_load"]
 LOAD_CAPACITANCE = _CONSTANTS["load_capacitance"]
 CARRIER = _CONSTANTS["carrier"]
+ANT_OFFSET = _CONSTANTS["ant_offset"]
+IP3_SPACING = _CONSTANTS["ip3_spacing"]
+ANTENNA_REFLECTION = _CONSTANTS["antenna_reflection"]
+BAND = (_CONSTANTS["band_low"], _CONSTANTS["band_high"])
+BAND_POINTS = int(_CONSTANTS["band_points"])
 
 # BAL mirrors ANT. The hybrid splits the PA's power between ANT and BAL, so BAL
 # has 3 dB less available than the TX port. The TX port is rated at +10 dBm.
@@ -226,7 +231,7 @@ def two_tone(table, node, tones, window):
 def rx_ip3(folder):
     table = read_table(os.path.join(folder, "rx_ip3.txt"), min_rows=1000)
     t = np.real(table["time"])
-    low, high = CARRIER, CARRIER + 200e6
+    low, high = CARRIER, CARRIER + IP3_SPACING
     window = (t[-1] - 5e-9, t[-1])
     emf = tone_amplitudes(t, np.real(table["v(ant_source)"]), [low, high], *window)
     out = tone_amplitudes(t, np.real(table["v(outp)"] - table["v(outn)"]),

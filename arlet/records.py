@@ -20,11 +20,11 @@ import sys
 
 import numpy as np
 
-from arlet.post import CARRIER, R_ANT, R_LOAD, R_TX
+from arlet.post import ANT_OFFSET, ANTENNA_REFLECTION, CARRIER, R_ANT, R_LOAD, R_TX
 from arlet.codes import edge_lsb
 from arlet.decks import ROOT, bench_body
 from arlet.errors import MeasurementError
-from arlet.model import CODES, SWEEP_POINTS, best_codes
+from arlet.model import BAND_POINTS, CODES, best_codes
 from arlet.rf import relative_isolation_db, transducer_gain_db
 from arlet.spicedata import read_table
 from arlet.tones import tone_amplitudes
@@ -33,11 +33,9 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 OUT = os.path.join("build", "records")
 RECORDS = os.path.join("doc", "records")
 ANTENNA_POINTS = 16
-REFLECTION = 0.13
 ISOLATION_LIMIT_DB = 25.0
 TX_POWERS_DBM = np.arange(-10.0, 15.1, 2.5)
 TRANSISTOR_POWERS_DBM = (-10.0, 5.0, 15.0)
-ANT_OFFSET = 250e6
 WINDOW = 8e-9
 BANK_RECORD = os.path.join(RECORDS, "bank_large_signal.rst")
 
@@ -86,7 +84,7 @@ def run_model_deck(model_folder, folder, body, parameters):
 
 def antenna_impedance(antenna, points=ANTENNA_POINTS):
     """The antenna of benches/sources.spice for its parameters antenna and antenna_points."""
-    gamma = REFLECTION * np.exp(2j * np.pi * (antenna - 1) / points)
+    gamma = ANTENNA_REFLECTION * np.exp(2j * np.pi * (antenna - 1) / points)
     return complex(R_ANT * (1 + gamma) / (1 - gamma))
 
 
@@ -99,7 +97,7 @@ def vswr_rows(corner):
     rows = []
     for antenna in range(1, ANTENNA_POINTS + 1):
         table = read_table(os.path.join(vswr_folder(corner, antenna), "model_search.txt"),
-                           rows=CODES * SWEEP_POINTS)
+                           rows=CODES * BAND_POINTS)
         impedance = antenna_impedance(antenna)
         iso = relative_isolation_db(table["vrx_ant"], table["vrx_tx"], 1.0, impedance.real, 1.0, R_TX)
         found = best_codes(table["codes"], table["frequency"], np.real(iso))
@@ -122,7 +120,7 @@ def vswr_text(results, command):
         "",
         f"Made by ``{command}``, on the Verilog-A model fitted at each corner by the",
         "model bench, whose block runs use the extracted balance network. For each of",
-        f"{ANTENNA_POINTS} antennas evenly spaced on the circle (reflection {REFLECTION} at",
+        f"{ANTENNA_POINTS} antennas evenly spaced on the circle (reflection {ANTENNA_REFLECTION:g} at",
         f"28 GHz, from angle 0) we searched all {CODES} codes on the model and give the",
         f"best code and its isolation at 28 GHz, against the {ISOLATION_LIMIT_DB:g} dB of the",
         "isolation row. Isolation is taken at equal available power at ANT and TX.",

@@ -5,8 +5,17 @@
 .param load_capacitance = 20f
 .param carrier = 28e9
 .param reference_current = 100u
+.param antenna_reflection = 0.13
+.param ant_offset = 250e6
+.param ip3_spacing = 200e6
+.param band_low = 26e9
+.param band_high = 30e9
+.param band_points = 9
 
 * for the control sections
 .csparam r_antenna = {r_antenna}
 .csparam r_tx = {r_tx}
 .csparam carrier = {carrier}
+.csparam band_low = {band_low}
+.csparam band_high = {band_high}
+.csparam band_points = {band_points}

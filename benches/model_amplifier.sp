@@ -24,7 +24,7 @@ set wr_vecnames
 option noopiter
 
 * forward: input admittance and gain into the load
-ac lin 9 26e9 30e9
+ac lin $&band_points $&band_low $&band_high
 let iin = -i(vin_p)
 let vout = v(outp) - v(outn)
 wrdata model_amplifier_forward.txt iin vout
@@ -34,7 +34,7 @@ destroy all
 alter vin_p acmag = 0
 alter vin_n acmag = 0
 alter iout acmag = 1
-ac lin 9 26e9 30e9
+ac lin $&band_points $&band_low $&band_high
 let vout = v(outp) - v(outn)
 wrdata model_amplifier_output.txt vout
 destroy all

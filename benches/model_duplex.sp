@@ -1,7 +1,7 @@
 arlet-duplex model_duplex: the receiver model with TX on 28.00 GHz and ANT at -50 dBm on 28.25 GHz
 * 8 ns holds 224 and 226 cycles; the TX power comes from tx_dbm
 .param selft=1 pd_start=0 pd_end=0 pd_delay=1n tx_dbm=0
-.param ant_ac=0 ant_amplitude={sqrt(8 * r_antenna * 1e-3 * pow(10, -50 / 10))} ant_frequency={carrier + 250e6} second_amplitude=0 second_frequency={carrier}
+.param ant_ac=0 ant_amplitude={sqrt(8 * r_antenna * 1e-3 * pow(10, -50 / 10))} ant_frequency={carrier + ant_offset} second_amplitude=0 second_frequency={carrier}
 .param tx_ac=0 tx_amplitude={sqrt(8 * r_tx * 1e-3 * pow(10, tx_dbm / 10))} tx_frequency={carrier}
 .include benches/sources.spice
 .include spice/arlet_rx_model.spice

@@ -10,12 +10,12 @@ Xmodel tx ant outp outn arlet_rx_model code={code}
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 9 26e9 30e9
+ac lin $&band_points $&band_low $&band_high
 let vrx = v(xmodel.rxp) - v(xmodel.rxn)
 let vout = v(outp) - v(outn)
 wrdata model_rx_ant.txt vrx vout
 destroy all
-noise v(outp, outn) vant lin 9 26e9 30e9
+noise v(outp, outn) vant lin $&band_points $&band_low $&band_high
 setplot noise1
 wrdata model_rx_noise.txt inoise_spectrum
 destroy all

@@ -16,13 +16,13 @@ while code < 256
   alter n.xmodel.nbalance code = $&code
   alter vant acmag = 1
   alter vtx acmag = 0
-  ac lin 9 26e9 30e9
+  ac lin $&band_points $&band_low $&band_high
   let codes = 0*real(frequency) + code
   let vrx_ant = v(xmodel.rxp) - v(xmodel.rxn)
   set ant_plot = $curplot
   alter vant acmag = 0
   alter vtx acmag = 1
-  ac lin 9 26e9 30e9
+  ac lin $&band_points $&band_low $&band_high
   let codes = 0*real(frequency) + code
   let vrx_ant = {$ant_plot}.vrx_ant
   let vrx_tx = v(xmodel.rxp) - v(xmodel.rxn)

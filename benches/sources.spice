@@ -10,7 +10,7 @@
 * at ANT. A matched antenna has no series element at all, because a vanishing
 * one would resonate near 1 THz.
 .param antenna = 0 antenna_points = 8
-.param antenna_gamma = {antenna > 0 ? 0.13 : 0}
+.param antenna_gamma = {antenna > 0 ? antenna_reflection : 0}
 .param antenna_angle = {(antenna - 1) * 2 * 3.14159265 / antenna_points}
 .param antenna_scale = {1 - 2 * antenna_gamma * cos(antenna_angle) + antenna_gamma * antenna_gamma}
 .param antenna_resistance = {r_antenna * (1 - antenna_gamma * antenna_gamma) / antenna_scale}

@@ -16,6 +16,10 @@ def test_known_values_with_their_suffixes():
     assert values["load_capacitance"] == pytest.approx(35e-15, rel=1e-12)
     assert values["carrier"] == 60e9
     assert values["reference_current"] == pytest.approx(50e-6, rel=1e-12)
+    assert values["antenna_reflection"] == 0.2
+    assert values["ant_offset"] == 100e6
+    assert values["ip3_spacing"] == 50e6
+    assert (values["band_low"], values["band_high"], values["band_points"]) == (55e9, 65e9, 5)
 
 
 def test_garbled_value_names_its_line():

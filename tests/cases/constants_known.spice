@@ -8,3 +8,9 @@
 
 .csparam r_antenna = {r_antenna}
 .csparam carrier = {carrier}
+.param antenna_reflection = 0.2
+.param ant_offset = 100meg
+.param ip3_spacing = 50meg
+.param band_low = 55g
+.param band_high = 65g
+.param band_points = 5
