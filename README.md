@@ -108,8 +108,11 @@ converge on the bias cell's operating point. `doc/failures.rst` gives the cause
 as far as we traced it. `.ci/run` on a clean clone of commit 3d81be0 took
 1909 s (32 minutes) of wall time and 11 057 s of user CPU, with both
 configurations signing off side by side on 8 cores while a record's transistor
-transients ran beside it for its first 25 minutes. Earlier runs of this flow
-took 1593 to 2338 s, so the 30-minute aim is met only in some runs.
+transients ran beside it for its first 25 minutes. On commit 0448620, which
+moved more bench constants into one file, it took 1736 s (29 minutes) and
+10 529 s of user CPU with nothing else running, and every figure of both
+configurations and of the model bench equalled that of 3d81be0. Earlier runs of
+this flow took 1593 to 2338 s, so the 30-minute aim is met only in some runs.
 
 The IIP3 figures moved by up to 0.16 dB (at ss_hot) between those runs when only
 the order of the bench's source lines changed. The third-order products sit
