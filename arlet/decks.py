@@ -43,7 +43,11 @@ def simulate(folder, name, body, parameters="", replace=None, timeout=1800):
         handle.write(f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
                      f".include {os.environ['SIGNOFF_NETLIST']}\n{parameters}"
                      f"{bench_body(body, replace)}")
-    log = os.path.join(folder, f"{name}.log")
+    return run_deck(folder, deck, os.path.join(folder, f"{name}.log"), timeout)
+
+
+def run_deck(folder, deck, log, timeout=1800):
+    """Run one deck in its folder and return its log, failing on any ngspice error."""
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout)

@@ -83,12 +83,14 @@ def fit_amplifier(folder):
 
 def write_cards(folder, bank, amplifier):
     # the inductors are the receiver's own parameters, from spice/arlet_rx.spice
-    hybrid = model_card("hybrid_model", "arlet_hybrid", {"frequency": CARRIER})
+    # and their Q and coupling those of spice/passives.spice
     balance = model_card("balance_model", "arlet_balance", {"frequency": CARRIER, **bank})
     lines = [
         "* written by arlet.model from this corner's block runs",
-        hybrid + " lp={hybrid_primary} ls={hybrid_secondary}",
-        balance + " l_series={series_inductance} l_strip_bal={bal_strip} l_strip_term={term_strip}",
+        ".model hybrid_model arlet_hybrid lp={hybrid_primary} ls={hybrid_secondary}"
+        " k={winding_coupling} q={winding_q} frequency={q_frequency}",
+        balance + " l_series={series_inductance} l_strip_bal={bal_strip} l_strip_term={term_strip}"
+        " q_inductor={inductor_q}",
         model_card("amplifier_model", "arlet_amplifier", amplifier),
     ]
     with open(os.path.join(folder, "model_cards.spice"), "w") as handle:

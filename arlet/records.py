@@ -22,7 +22,7 @@ import numpy as np
 
 from arlet.post import ANT_OFFSET, ANTENNA_REFLECTION, CARRIER, R_ANT, R_LOAD, R_TX
 from arlet.codes import edge_lsb
-from arlet.decks import ROOT, bench_body
+from arlet.decks import ROOT, bench_body, run_deck
 from arlet.errors import MeasurementError
 from arlet.model import BAND_POINTS, CODES, best_codes
 from arlet.rf import relative_isolation_db, transducer_gain_db
@@ -72,14 +72,7 @@ def run_model_deck(model_folder, folder, body, parameters):
     for name in os.listdir(folder):
         if name.endswith(".txt"):
             os.remove(os.path.join(folder, name))
-    log = os.path.join(folder, "run.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or "Error" in text or "aborted" in text:
-        raise MeasurementError(f"ngspice failed in {log}")
+    run_deck(folder, deck, os.path.join(folder, "run.log"), timeout=3600)
 
 
 def antenna_impedance(antenna, points=ANTENNA_POINTS):
@@ -234,13 +227,7 @@ def transistor_gains(model_folder, code):
         with open(deck, "w") as handle:
             handle.write(f"* duplex\n.include {os.path.join(model_folder, 'header.spice')}\n"
                          f".include {os.path.join(model_folder, 'cells.spice')}\n{text}")
-        log = os.path.join(folder, "run.log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=7200)
-        with open(log) as handle:
-            if result.returncode != 0 or "Error" in handle.read():
-                raise MeasurementError(f"ngspice failed in {log}")
+        run_deck(folder, deck, os.path.join(folder, "run.log"), timeout=7200)
     return transistor_compression_gains()
 
 

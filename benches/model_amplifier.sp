@@ -13,9 +13,7 @@ Vin_p rxp ct dc 0 ac 0.5 sin(0 {amplitude/2} {carrier})
 Vin_n ct rxn dc 0 ac 0.5 sin(0 {amplitude/2} {carrier})
 
 * mixer input, and a test current for the output admittance
-Rload outp outn {r_load} noisy=0
-Cload_p outp 0 {load_capacitance}
-Cload_n outn 0 {load_capacitance}
+.include benches/load.spice
 Iout outn outp dc 0 ac 0
 
 .control

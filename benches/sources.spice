@@ -33,7 +33,4 @@ Vant_series ant_series ant 0
 Vtx tx_source 0 dc 0 ac {tx_ac} sin(0 {tx_amplitude} {tx_frequency})
 Rtx tx_source tx {r_tx}
 
-* mixer input; its noise belongs to the mixer's noise figure
-Rload outp outn {r_load} noisy=0
-Cload_p outp 0 {load_capacitance}
-Cload_n outn 0 {load_capacitance}
+.include benches/load.spice
