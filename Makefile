@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps check main test unit signoff clean layout extracted coverage crossed bank-steps veriloga \
-	record-bank record-vswr record-compression
+	record-bank record-vswr record-compression record-code-change touchstone
 
 all: check
 
@@ -17,9 +17,9 @@ check:
 	$(PYTHON) -m compileall -q arlet
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
-# the receiver at tt: best code, isolation, gain, noise figure and S11
+# the receiver at tt without mismatch samples: best code, isolation, gain, noise figure and S11
 main: deps extracted
-	signoff sim signoff/arlet.toml rx_ac --corner tt
+	signoff sim signoff/arlet.toml rx_ac --corner tt --samples 0 --out build/main
 
 # the balance network's GDS from Magic, with the resistor layers that Magic leaves out
 layout:
@@ -40,11 +40,15 @@ extracted: layout
 	signoff extract signoff/balance_core.toml balance_core -D view= --to build/extracted/magic
 	$(PYTHON) layout/rf_view.py spice/balance_core.spice build/extracted/magic/balance_core.spice build/extracted/balance_core_rf.spice
 
-# VSWR 1.3 coverage of the banks, a record too long for CI
+# the receiver's two-port from ANT to the differential output at each corner's best code
+touchstone: deps extracted
+	$(PYTHON) -m arlet.touchstone
+
+# VSWR 1.3 coverage of the banks, a record outside CI
 coverage: deps extracted
 	$(PYTHON) -m arlet.coverage
 
-# the banks' largest code step with the layout's route inductance added
+# the banks' largest code step with each bank's ground return and the layout's route inductance
 BANK_STEPS := signoff sim signoff/balance_core.toml core_bank --corner tt --schematic --out build/bank_steps
 bank-steps: deps layout
 	$(BANK_STEPS)
@@ -65,6 +69,13 @@ record-vswr: deps extracted veriloga
 # RX gain against TX power on the model, three powers on transistors at tt
 record-compression: deps extracted veriloga
 	$(PYTHON) -m arlet.records compression
+
+# each MSB toggled under the rated TX drive at tt and ff_cold, a record too long for CI;
+# CODE_CHANGE_VIEW= simulates the extracted core, once it carries each bank's own ground
+CODE_CHANGE_OUT ?= build/code_change
+CODE_CHANGE_VIEW ?= --schematic
+record-code-change: deps $(if $(CODE_CHANGE_VIEW),,extracted)
+	$(PYTHON) -m arlet.code_change --out $(CODE_CHANGE_OUT) $(CODE_CHANGE_VIEW) $(CODE_CHANGE_OPTIONS)
 
 # each block's shortest benches at corners crossed outside the locked set
 crossed: deps extracted

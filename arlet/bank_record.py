@@ -8,17 +8,17 @@ bank_large_signal run, as its bench's post script.
 """
 
 import argparse
-import glob
 import os
-import subprocess
 import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from arlet.codes import bank_values
+from arlet.decks import config_corners, signoff_command, signoff_sim
 from arlet.errors import MeasurementError
-from arlet.post import CARRIER, R_BAL, TX_TO_BAL_DB, rx_ac
+from arlet.constants import CARRIER
+from arlet.post import R_BAL, TX_TO_BAL_DB
 from arlet.rf import available_power, reflection
 from arlet.spicedata import read_table
 from arlet.tones import tone_phasors
@@ -158,22 +158,8 @@ def threshold(points, limit=LIMIT):
     return low + fraction * (high - low), "crossed"
 
 
-def _signoff(command):
-    """Run signoff sim and return its summary line."""
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    summary = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
-    if result.returncode != 0 or not summary:
-        raise MeasurementError(f"{' '.join(command)} ended without its summary (exit {result.returncode})")
-    return summary[-1]
-
-
-def _run_folder(out, bench):
-    folders = glob.glob(os.path.join(ROOT, out, "spec", bench, "*", ""))
-    if len(folders) != 1:
-        raise MeasurementError(f"{out}: {len(folders)} run folders of {bench}, expected 1")
-    folder = folders[0]
+def _extracted(folder):
+    """The run folder, once its cells file shows balance_core's extraction."""
     try:
         with open(os.path.join(folder, "cells.spice")) as handle:
             extracted = EXTRACTED in handle.read()
@@ -186,16 +172,32 @@ def _run_folder(out, bench):
 
 def receiver_code(out, corner):
     """The receiver's best code at a corner, from an rx_ac run."""
-    folder = os.path.join(out, f"rx_ac_{corner}")
-    command = ["signoff", "sim", RECEIVER_CONFIG, "rx_ac", "--corner", corner,
-               "--samples", "0", "-j", "1", "--out", folder]
-    summary = _signoff(command)
-    return rx_ac(_run_folder(folder, "rx_ac"))["code"], " ".join(command), summary
+    command, summary, folder, values = signoff_sim(RECEIVER_CONFIG, "rx_ac", corner,
+                                                   os.path.join(out, f"rx_ac_{corner}"), ("code",))
+    _extracted(folder)
+    return round(values["code"]), command, summary
+
+
+def tx_rating(out, corner, schematic=False):
+    """The TX power at a corner at which bank_stress finds a terminal pair at 1.6 V.
+
+    Returns (power in dBm, command, summary). A bank_stress run that fails or
+    prints no tx_max_dbm fails here, so the rating never comes from a stale value.
+    """
+    command, summary, _, values = signoff_sim(CORE_CONFIG, "bank_stress", corner,
+                                              os.path.join(out, f"bank_stress_{corner}"), ("tx_max_dbm",),
+                                              schematic=schematic)
+    return values["tx_max_dbm"], command, summary
+
+
+def rating_mark(power, rating):
+    """"over the rating" for a TX power above the rating, else empty."""
+    return "over the rating" if power > rating + 1e-9 else ""
 
 
 def bench_command(corner, code, tx_dbm, folder):
-    return ["signoff", "sim", CORE_CONFIG, BENCH, "--corner", corner, "--samples", "0", "-j", "1",
-            "--at", f"code={code}", "--at", f"tx_dbm={tx_dbm:g}", "--out", folder]
+    return signoff_command(CORE_CONFIG, BENCH, corner, folder,
+                           (("code", code), ("tx_dbm", f"{tx_dbm:g}")))
 
 
 def power_folder(out, corner, tx_dbm):
@@ -210,10 +212,18 @@ class Corner:
     summary: str = ""
     runs: dict = field(default_factory=dict)
     failure: str = ""
+    rating: float | None = None
+    rating_source: str = ""
 
 
 def measure_corner(out, name, code=None):
     corner = Corner(name)
+    try:
+        corner.rating, command, summary = tx_rating(out, name)
+        corner.rating_source = f"bank_stress at {name}::\n\n    {command}\n\nwhich reported: {summary}"
+    except MeasurementError as error:
+        corner.failure = f"no TX rating: {error}"
+        return corner
     try:
         if code is None:
             corner.code, command, summary = receiver_code(out, name)
@@ -229,11 +239,13 @@ def measure_corner(out, name, code=None):
     def measure(tx_dbm):
         folder = power_folder(out, name, tx_dbm)
         try:
-            summary = _signoff(bench_command(name, corner.code, tx_dbm, folder)).split("; runs in")[0]
+            _, summary, run_folder, _ = signoff_sim(CORE_CONFIG, BENCH, name, folder, ("delta_gamma",),
+                                                    (("code", corner.code), ("tx_dbm", f"{tx_dbm:g}")))
+            summary = summary.split("; runs in")[0]
             if corner.summary and summary != corner.summary:
                 raise MeasurementError(f"signoff reported {summary!r}, and {corner.summary!r} before")
             corner.summary = summary
-            run = read_run(_run_folder(folder, BENCH), corner.code, tx_dbm)
+            run = read_run(_extracted(run_folder), corner.code, tx_dbm)
         except MeasurementError as error:
             raise MeasurementError(f"at {tx_dbm:g} dBm TX: {error}") from None
         corner.runs[tx_dbm] = run
@@ -258,11 +270,12 @@ def threshold_text(corner):
     if corner.failure:
         return "no result"
     power, kind = threshold([(tx, run.delta) for tx, run in corner.runs.items()])
+    over = f", {rating_mark(power, corner.rating)}" if rating_mark(power, corner.rating) else ""
     if kind == "above":
-        return f"above {power:+.1f} dBm ({corner.runs[power].delta:.4f} there)"
+        return f"above {power:+.1f} dBm ({corner.runs[power].delta:.4f} there{over})"
     if kind == "below":
-        return f"below {power:+.1f} dBm ({corner.runs[power].delta:.4f} there)"
-    return f"{power:+.2f} dBm"
+        return f"below {power:+.1f} dBm ({corner.runs[power].delta:.4f} there{over})"
+    return f"{power:+.2f} dBm" + (f" ({over[2:]})" if over else "")
 
 
 def corner_section(corner, out):
@@ -270,7 +283,8 @@ def corner_section(corner, out):
     if corner.code is None:
         return lines + [f"This corner has no result, {corner.failure}.", ""]
     bank1, bank2 = bank_values(corner.code)
-    lines += [f"The code is {corner.code} (C1 {bank1}, C2 {bank2}), {corner.code_source}", ""]
+    lines += [f"The code is {corner.code} (C1 {bank1}, C2 {bank2}), {corner.code_source}", "",
+              f"The TX rating at {corner.name} is {corner.rating:+.2f} dBm, from {corner.rating_source}", ""]
     if corner.runs:
         first = corner.runs[min(corner.runs)]
         lines += [f"Small-signal Z_BAL is {_impedance(first.z_small)} ohm, a reflection coefficient "
@@ -281,11 +295,12 @@ def corner_section(corner, out):
               f"and signoff reported for each run: {corner.summary or 'nothing'}.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - TX (dBm)", "     - BAL available (dBm)", "     - Z_BAL (ohm)",
-              "     - abs(delta Gamma)", "     - Drift", "     - Result"]
+              "     - abs(delta Gamma)", "     - Drift", "     - Result", "     - TX rating"]
     for tx_dbm, run in sorted(corner.runs.items()):
         lines += [f"   * - {tx_dbm:+.2f}", f"     - {run.bal_dbm:+.2f}", f"     - {_impedance(run.z_large)}",
                   f"     - {run.delta:.4f}", f"     - {run.drift:.4f}",
-                  f"     - {'beyond' if run.delta > LIMIT else 'within'}"]
+                  f"     - {'beyond' if run.delta > LIMIT else 'within'}",
+                  f"     - {rating_mark(tx_dbm, corner.rating) or 'within'}"]
     lines.append("")
     if corner.failure:
         lines += [f"The search stopped with no result {corner.failure}", ""]
@@ -328,15 +343,19 @@ def write_record(command, out, corners):
             "linearly in dBm between the two runs around that crossing. Where no run crosses, the",
             "threshold lies above the sweep, and where the lowest run already does, below it. The",
             "sections below give each corner's runs.", "",
+            "The TX rating at a corner is the TX power at which bank_stress, run at that corner by this",
+            "record, finds a bank device's terminal pair at the kit's 1.6 V. Every point above it is",
+            "marked as over the rating, and the threshold too where it lies above the rating.", "",
             ".. list-table::", "   :header-rows: 1", "",
             "   * - Corner", "     - Code", "     - Small-signal Z_BAL (ohm)", "     - Small-signal Gamma",
-            f"     - TX power for abs(delta Gamma) above {LIMIT:g}"]
+            f"     - TX power for abs(delta Gamma) above {LIMIT:g}", "     - TX rating (dBm)"]
     for corner in corners:
         first = corner.runs[min(corner.runs)] if corner.runs else None
         text += [f"   * - {corner.name}", f"     - {corner.code if corner.code is not None else ''}",
                  f"     - {_impedance(first.z_small) if first else ''}",
                  f"     - {_gamma(first.gamma_small) if first else ''}",
-                 f"     - {threshold_text(corner)}"]
+                 f"     - {threshold_text(corner)}",
+                 f"     - {f'{corner.rating:+.2f}' if corner.rating is not None else 'no result'}"]
     text.append("")
     for corner in corners:
         text += corner_section(corner, out)
@@ -381,6 +400,9 @@ def main(argv):
     parser.add_argument("--out", default=OUT)
     options = parser.parse_args(argv[1:])
     codes = dict(options.code)
+    unknown = [name for name in CORNERS if name not in config_corners(CORE_CONFIG)]
+    if unknown:
+        raise MeasurementError(f"{CORE_CONFIG} has no corner {', '.join(unknown)}")
     corners = [measure_corner(options.out, name, codes.get(name)) for name in CORNERS]
     command = " ".join(["python3 -m arlet.bank_record", *argv[1:]])
     write_record(command, options.out, corners)
@@ -392,4 +414,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        sys.exit(main(sys.argv))
+    except MeasurementError as error:
+        print(f"arlet.bank_record: {error}", file=sys.stderr)
+        sys.exit(1)

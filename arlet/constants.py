@@ -1,4 +1,8 @@
-"""Bench constants from benches/constants.spice, the one place that sets them."""
+"""Bench constants from benches/constants.spice, the one place that sets them.
+
+The file is read once, on import, into the module-level names at the end,
+which every measurement module uses.
+"""
 
 import re
 from pathlib import Path
@@ -55,3 +59,43 @@ def read_constants(path=PATH):
     if missing:
         raise MeasurementError(f"{path}: no .param for {', '.join(missing)}")
     return values
+
+
+def bench_constants(path=PATH):
+    """The constants under the names that the measurement code uses."""
+    values = read_constants(path)
+    points = values["band_points"]
+    if points != int(points) or points < 2:
+        raise MeasurementError(f"{path}: band_points is {points:g}, not a whole number of at least 2")
+    if not values["band_low"] < values["carrier"] < values["band_high"]:
+        raise MeasurementError(f"{path}: the carrier lies outside the band")
+    return {
+        "R_ANT": values["r_antenna"],
+        "R_TX": values["r_tx"],
+        "R_LOAD": values["r_load"],
+        "LOAD_CAPACITANCE": values["load_capacitance"],
+        "CARRIER": values["carrier"],
+        "ANT_OFFSET": values["ant_offset"],
+        "IP3_SPACING": values["ip3_spacing"],
+        "ANTENNA_REFLECTION": values["antenna_reflection"],
+        "BAND": (values["band_low"], values["band_high"]),
+        "BAND_POINTS": int(points),
+        "REFERENCE_CURRENT": values["reference_current"],
+    }
+
+
+_BENCH = bench_constants()
+R_ANT = _BENCH["R_ANT"]
+R_TX = _BENCH["R_TX"]
+R_LOAD = _BENCH["R_LOAD"]
+LOAD_CAPACITANCE = _BENCH["LOAD_CAPACITANCE"]
+CARRIER = _BENCH["CARRIER"]
+ANT_OFFSET = _BENCH["ANT_OFFSET"]
+IP3_SPACING = _BENCH["IP3_SPACING"]
+ANTENNA_REFLECTION = _BENCH["ANTENNA_REFLECTION"]
+BAND = _BENCH["BAND"]
+BAND_POINTS = _BENCH["BAND_POINTS"]
+REFERENCE_CURRENT = _BENCH["REFERENCE_CURRENT"]
+
+# the balance code is the byte B[7:0]
+CODES = 256

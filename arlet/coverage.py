@@ -4,29 +4,30 @@
 
 Runs rx_ac at tt, ss_cold and ss_hot for eight antennas 45 degrees apart on
 the VSWR 1.3 circle, and writes doc/records/coverage.rst with every result,
-misses included. The 50 ohm antenna is the sign-off run's own rx_ac. The antenna is
-the parameter antenna of benches/sources.spice (0 to 8). ngspice keeps the last
-definition of a parameter, so each antenna gets a copy of rx_ac.sp under
-build/coverage that sets it after the include, and a configuration there adds
-those decks to signoff/arlet.toml as benches.
+misses included. The antenna is the parameter antenna of benches/sources.spice
+(0 to 8), which the rx_ac command sets with --antenna, so a configuration under
+build/coverage adds one bench an antenna to signoff/arlet.toml.
 """
 
 import argparse
+import json
 import os
-import subprocess
 import sys
 
 import numpy as np
 
-from arlet.codes import bank_values
+from arlet.codes import bank_values, edge_lsb
+from arlet.decks import signoff_sweep
 from arlet.errors import MeasurementError
-from arlet.post import ANTENNA_REFLECTION, R_ANT, rx_ac
+from arlet.constants import ANTENNA_REFLECTION, R_ANT
+from arlet.post import rx_ac
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/arlet.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot")
+CELLS = ["balance_core", "lna", "bias", "buffer"]
 ANTENNAS = range(1, 9)
-EDGE_NEEDED = 1
+EDGE_NEEDED = 2
 OUT = os.path.join("build", "coverage")
 RECORD = os.path.join("doc", "records", "coverage.rst")
 
@@ -48,21 +49,14 @@ def run_folder(corner, antenna):
 
 
 def write_benches():
-    """Copies of rx_ac.sp, one an antenna, and a configuration that runs them."""
+    """A configuration with one rx_ac bench an antenna."""
     folder = os.path.join(ROOT, OUT)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(ROOT, "benches", "rx_ac.sp")) as handle:
-        deck = handle.read()
-    include = ".include benches/sources.spice\n"
-    if deck.count(include) != 1:
-        raise MeasurementError("benches/rx_ac.sp does not include benches/sources.spice once")
     config = [f"# written by arlet/coverage.py\ninclude = \"{CONFIG}\"\n"]
     for antenna in ANTENNAS:
-        path = os.path.join(OUT, f"{bench(antenna)}.sp")
-        with open(os.path.join(ROOT, path), "w") as handle:
-            handle.write(deck.replace(include, f"{include}.param antenna={antenna}\n"))
-        config.append(f"[[bench]]\nname = \"{bench(antenna)}\"\ndeck = \"{path}\"\n"
-                      f"post = \"python3 -m arlet.post rx_ac\"\n")
+        config.append(f"[[bench]]\nname = \"{bench(antenna)}\"\n"
+                      f"command = \"python3 -m arlet.receiver rx_ac --antenna {antenna}\"\n"
+                      f"cell = {json.dumps(CELLS)}\n")
     config_path = os.path.join(OUT, "coverage.toml")
     with open(os.path.join(ROOT, config_path), "w") as handle:
         handle.write("\n".join(config))
@@ -70,15 +64,10 @@ def write_benches():
 
 
 def simulate(cores):
-    command = ["signoff", "sim", write_benches(), *(bench(antenna) for antenna in ANTENNAS),
-               "--corner", ",".join(CORNERS), "--out", os.path.join(OUT, "runs"), "-j", str(cores)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
-    if not lines:
-        raise MeasurementError(f"signoff sim ended without its summary (exit {result.returncode})")
-    return " ".join(command), lines[-1]
+    command, summary, output = signoff_sweep(write_benches(), [bench(antenna) for antenna in ANTENNAS],
+                                             CORNERS, os.path.join(OUT, "runs"), cores)
+    sys.stdout.write(output)
+    return command, summary
 
 
 def results():
@@ -91,6 +80,7 @@ def results():
             except MeasurementError as error:
                 rows.append((corner, antenna, None, str(error)))
                 continue
+            figures["edge_lsb"] = edge_lsb(figures["code"])
             rows.append((corner, antenna, figures, ""))
     return rows
 
@@ -127,9 +117,10 @@ def write_record(command, summary, rows):
             f"and signoff reported: {summary}", "",
             "Each antenna is a series resistor and inductor or capacitor that gives its",
             "impedance at 28 GHz, with 1 Mohm across a series capacitor. Isolation is read",
-            "at the best of all 256 codes, with the antenna's available power taken from its",
-            "own resistance. The best code must lie at least one LSB inside both ends of both",
-            "banks.", "",
+            "at the best of all 256 codes, found by the composed search and read from the",
+            "whole receiver at that code, with the antenna's available power taken from its",
+            "own resistance. The best code must lie at least two LSB inside both ends of both",
+            "banks. Both banks' ground returns are carried at the layout's estimates.", "",
             *table(rows), "",
             f"{len(rows) - len(missed)} of {len(rows)} cases met, {len(missed)} missed or gave no result.", ""]
     path = os.path.join(ROOT, RECORD)

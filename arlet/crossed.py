@@ -13,10 +13,10 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
+from arlet.decks import config_corners, signoff_sweep
 from arlet.errors import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -30,8 +30,8 @@ RECORD = os.path.join("doc", "records", "crossed_corners.rst")
 
 
 def corners(config):
-    with open(os.path.join(ROOT, config), "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    """The corners that a crossed configuration adds to the sign-off one it includes."""
+    return config_corners(config, included=False)
 
 
 def limits_of(config):
@@ -73,18 +73,14 @@ def limit_text(spec):
 
 
 def simulate(config, benches, cores, out):
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners(config)),
-               "--out", out, "-j", str(cores)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    summary = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
+    command, summary, output = signoff_sweep(config, benches, corners(config), out, cores)
+    sys.stdout.write(output)
     values = os.path.join(ROOT, out, "spec", "values.csv")
-    if not summary or not os.path.exists(values):
+    if not os.path.exists(values):
         raise MeasurementError(f"signoff sim on {config} ended without its results")
     with open(values) as handle:
         rows = list(csv.DictReader(handle))
-    return " ".join(command), summary[-1], rows + missing_values(config, benches, rows, result.stdout, out)
+    return command, summary, rows + missing_values(config, benches, rows, output, out)
 
 
 def missing_values(config, benches, rows, output, out):

@@ -5,28 +5,31 @@ import re
 
 import numpy as np
 
+from arlet.constants import BAND, BAND_POINTS, CARRIER, CODES, LOAD_CAPACITANCE, R_ANT, R_LOAD, R_TX
 from arlet.decks import MODEL_OSDI, run_command, simulate, spiceinit
 from arlet.errors import MeasurementError
 from arlet.fit import (amplifier_parameters, bank_parameters, compression_amplitude,
                        model_card, tanh_compression_ratio)
-from arlet.post import BAND, BAND_POINTS, CARRIER, LOAD_CAPACITANCE, R_ANT, R_LOAD, R_TX
 from arlet.rf import noise_figure_db, relative_isolation_db, transducer_gain_db
 from arlet.spicedata import read_table
 from arlet.tones import tone_amplitudes
 
-CODES = 256
 TONE_WINDOW = (1e-9, 2e-9)
 
 # balance_core.toml's corners name the 1.2 V driver supply vdd; here it is vdd12
 BANK_SUPPLY = {"Vvdd12 vdd12 0 {vdd}": "Vvdd12 vdd12 0 {vdd12}"}
 
 
-def _carrier_row(frequency):
+def _row(frequency, target):
     frequency = np.real(frequency)
-    row = int(np.argmin(np.abs(frequency - CARRIER)))
-    if abs(frequency[row] - CARRIER) > 1e6:
-        raise MeasurementError(f"no {CARRIER / 1e9:g} GHz point in the sweep")
+    row = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[row] - target) > 1e6:
+        raise MeasurementError(f"no {target / 1e9:g} GHz point in the sweep")
     return row
+
+
+def _carrier_row(frequency):
+    return _row(frequency, CARRIER)
 
 
 def _printed(text, name):
@@ -130,6 +133,11 @@ def search(folder):
     return best_codes(table["codes"], table["frequency"], np.real(iso))
 
 
+def edge_gains_db(frequency, vout):
+    """Gain from the antenna to the load at the band's low and high edge."""
+    return tuple(transducer_gain_db(vout[_row(frequency, edge)], R_LOAD, 1.0, R_ANT) for edge in BAND)
+
+
 def gain_and_transfer(folder, prefix):
     ant = read_table(os.path.join(folder, f"{prefix}_ant.txt"), rows=BAND_POINTS)
     noise = read_table(os.path.join(folder, f"{prefix}_noise.txt"), rows=BAND_POINTS)
@@ -138,9 +146,30 @@ def gain_and_transfer(folder, prefix):
         raise MeasurementError(f"{prefix}: the noise and gain sweeps differ")
     return {
         "gain": transducer_gain_db(ant["vout"][row], R_LOAD, 1.0, R_ANT),
+        "edges": edge_gains_db(ant["frequency"], ant["vout"]),
         "transfer": abs(complex(ant["vrx"][row])),
         "nf": noise_figure_db(float(np.real(noise["inoise_spectrum"][row])), R_ANT),
     }
+
+
+def agreement(model, transistors, iso_model, iso_transistor):
+    """The model's gain at the carrier and band edges and its isolation against the transistors'.
+
+    Each error is the size of the difference, model and transistor figures beside it.
+    """
+    figures = {"gain_model_db": model["gain"], "gain_transistor_db": transistors["gain"],
+               "gain_error_db": abs(model["gain"] - transistors["gain"])}
+    for edge, gain_model, gain_transistor in zip(BAND, model["edges"], transistors["edges"]):
+        name = f"{edge / 1e9:g}"
+        figures[f"gain_model_{name}_db"] = gain_model
+        figures[f"gain_transistor_{name}_db"] = gain_transistor
+        figures[f"gain_error_{name}_db"] = abs(gain_model - gain_transistor)
+    figures.update({"iso_model_db": iso_model, "iso_transistor_db": iso_transistor,
+                    "iso_error_db": abs(iso_model - iso_transistor)})
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    return figures
 
 
 def p1db_dbm(emf):
@@ -175,13 +204,12 @@ def main():
     # the block's compression amplitude at the LNA input, referred to ANT
     p1db_transistor = p1db_dbm(amplitude / transistors["transfer"])
 
+    figures = agreement(model, transistors, found["iso_model_db"], float(np.real(iso_transistor)))
+
     print(f"code = {code}")
     print(f"wide_code = {found['wide_code']}")
-    print(f"gain_model_db = {model['gain']:.6g}")
-    print(f"gain_transistor_db = {transistors['gain']:.6g}")
-    print(f"gain_error_db = {abs(model['gain'] - transistors['gain']):.6g}")
-    print(f"iso_model_db = {found['iso_model_db']:.6g}")
-    print(f"iso_transistor_db = {float(np.real(iso_transistor)):.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"iso_wide_db = {found['iso_wide_db']:.6g}")
     print(f"nf_model_db = {model['nf']:.6g}")
     print(f"nf_transistor_db = {transistors['nf']:.6g}")

@@ -9,9 +9,9 @@ import sys
 
 import numpy as np
 
-from arlet.banks import bank_admittances, code_capacitances_ff, largest_step_lsb
-from arlet.codes import best_code, edge_lsb
-from arlet.constants import read_constants
+from arlet.banks import largest_step_lsb
+from arlet.codes import best_code
+from arlet.constants import CARRIER, CODES, IP3_SPACING, R_ANT, R_LOAD, R_TX
 from arlet.envelope import final_level, peak_envelope, settling_time, sustained_oscillation
 from arlet.errors import MeasurementError
 from arlet.loop import loop_gain, phase_margin_deg, unity_gain_frequency
@@ -21,19 +21,7 @@ from arlet.spicedata import read_table
 from arlet.stress import highest_level_dbm, mos_devices, pair_peaks, worst_pair
 from arlet.tones import iip3_dbm, tone_amplitudes
 
-CODES = 256
 S11_POINTS = 5
-_CONSTANTS = read_constants()
-R_ANT = _CONSTANTS["r_antenna"]
-R_TX = _CONSTANTS["r_tx"]
-R_LOAD = _CONSTANTS["r_load"]
-LOAD_CAPACITANCE = _CONSTANTS["load_capacitance"]
-CARRIER = _CONSTANTS["carrier"]
-ANT_OFFSET = _CONSTANTS["ant_offset"]
-IP3_SPACING = _CONSTANTS["ip3_spacing"]
-ANTENNA_REFLECTION = _CONSTANTS["antenna_reflection"]
-BAND = (_CONSTANTS["band_low"], _CONSTANTS["band_high"])
-BAND_POINTS = int(_CONSTANTS["band_points"])
 
 # BAL mirrors ANT. The hybrid splits the PA's power between ANT and BAL, so BAL
 # has 3 dB less available than the TX port. The TX port is rated at +10 dBm.
@@ -57,22 +45,17 @@ def _code_column(table, name="codes"):
 
 
 def rx_ac(folder):
-    codes_table = read_table(os.path.join(folder, "rx_ac_codes.txt"), rows=CODES)
+    """Figures of the whole receiver at the one code that the deck ran."""
+    isolation = read_table(os.path.join(folder, "rx_ac_isolation.txt"), rows=1)
     best_table = read_table(os.path.join(folder, "rx_ac_best.txt"), rows=S11_POINTS)
     noise = read_table(os.path.join(folder, "rx_ac_noise.txt"), rows=1)
 
-    codes = _code_column(codes_table)
+    code = int(_code_column(isolation)[0])
+    if not (np.all(_code_column(best_table) == code) and int(_code_column(noise)[0]) == code):
+        raise MeasurementError("the deck's isolation, S11 and noise runs are not at one code")
     # the antenna's available power comes from its own resistance
-    r_ant = np.real(codes_table["ant_resistance"])
-    iso = relative_isolation_db(codes_table["vrx_ant"], codes_table["vrx_tx"], 1.0, r_ant, 1.0, R_TX)
-    best = best_code(codes, iso)
-
-    # the deck chose its code for the noise and S11 runs; it must be ours
-    deck_code = int(_code_column(best_table)[0])
-    if deck_code != int(_code_column(noise)[0]) or not np.all(_code_column(best_table) == deck_code):
-        raise MeasurementError("the deck's S11 and noise runs are not at one code")
-    if iso[codes == best][0] - iso[codes == deck_code][0] > 1e-6:
-        raise MeasurementError(f"the deck ran code {deck_code}, but code {best} isolates better")
+    r_ant = np.real(isolation["ant_resistance"][0])
+    iso = relative_isolation_db(isolation["vrx_ant"][0], isolation["vrx_tx"][0], 1.0, r_ant, 1.0, R_TX)
 
     frequency = np.real(best_table["frequency"])
     carrier = np.argmin(np.abs(frequency - CARRIER))
@@ -80,48 +63,43 @@ def rx_ac(folder):
         raise MeasurementError(f"no {CARRIER / 1e9:g} GHz point in the S11 sweep")
     gamma = reflection(best_table["v(ant)"], best_table["iant"], R_ANT)
     return {
-        "iso_db": iso[codes == deck_code][0],
+        "iso_db": float(iso),
         "gain_db": transducer_gain_db(best_table["vout"][carrier], R_LOAD, 1.0, R_ANT),
         "nf_db": noise_figure_db(np.real(noise["inoise_spectrum"][0]), R_ANT),
         "s11_db": 20 * np.log10(np.max(np.abs(gamma))),
-        "code": deck_code,
-        "edge_lsb": edge_lsb(deck_code),
+        "code": code,
     }
 
 
 def rx_stab(folder):
-    table = read_table(os.path.join(folder, "rx_stab.txt"), min_rows=2 * CODES)
+    """Stability of the whole receiver at the one code that the deck ran."""
+    table = read_table(os.path.join(folder, "rx_stab.txt"), min_rows=20)
     common = read_table(os.path.join(folder, "rx_stab_common.txt"), min_rows=10)
-    codes = _code_column(table)
     drives = _code_column(table, "drives")
-    mu_worst = np.inf
-    zout_worst = np.inf
-    for code in range(CODES):
-        ports = []
-        for drive in range(2):
-            pick = (codes == code) & (drives == drive)
-            if not np.any(pick):
-                raise MeasurementError(f"rx_stab.txt has no drive {drive} at code {code}")
-            v2 = table["v(outp)"][pick] - table["v(outn)"][pick]
-            i2 = (table["i2p"][pick] - table["i2n"][pick]) / 2
-            ports.append((table["v(ant)"][pick], table["i1"][pick], v2, i2))
-        if len(ports[0][0]) != len(ports[1][0]):
-            raise MeasurementError(f"the two drives at code {code} differ in length")
-        mu_worst = min(mu_worst, np.min(edwards_sinsky_mu(two_port_s(ports[0], ports[1], (R_ANT, R_LOAD)))))
+    ports = []
+    for drive in range(2):
+        pick = drives == drive
+        if not np.any(pick):
+            raise MeasurementError(f"rx_stab.txt has no drive {drive}")
+        v2 = table["v(outp)"][pick] - table["v(outn)"][pick]
+        i2 = (table["i2p"][pick] - table["i2n"][pick]) / 2
+        ports.append((table["v(ant)"][pick], table["i1"][pick], v2, i2))
+    if len(ports[0][0]) != len(ports[1][0]):
+        raise MeasurementError("the two drives differ in length")
+    mu_worst = float(np.min(edwards_sinsky_mu(two_port_s(ports[0], ports[1], (R_ANT, R_LOAD)))))
 
-        # one output's impedance, ANT terminated
-        zout = ports[1][2] / ports[1][3] / 2
-        zout_worst = min(zout_worst, np.min(np.real(zout)))
+    # one output's impedance, ANT terminated
+    zout = ports[1][2] / ports[1][3] / 2
 
     # both outputs together against 25 ohm
     v_common = (common["v(outp)"] + common["v(outn)"]) / 2
     i_common = common["i2p"] + common["i2n"]
-    cm_worst = np.min(1 / np.abs(reflection(v_common, i_common, R_LOAD / 4)))
+    cm_worst = float(np.min(1 / np.abs(reflection(v_common, i_common, R_LOAD / 4))))
     return {
         "mu_min": min(mu_worst, cm_worst),
         "mu_differential_min": mu_worst,
         "cm_inverse_reflection_min": cm_worst,
-        "zout_re_min_ohm": zout_worst,
+        "zout_re_min_ohm": float(np.min(np.real(zout))),
     }
 
 
@@ -250,7 +228,7 @@ def _core_waveforms(table, rows):
     voltage = {"VSS": 0.0}
     for net, column in CORE_PORTS.items():
         voltage[net] = np.real(table[column][rows])
-    prefix = "v(xdut.xcore."
+    prefix = "v(xdut.xcore.xcore."
     for column in table:
         if column.lower().startswith(prefix):
             voltage[column[len(prefix):-1]] = np.real(table[column][rows])
@@ -311,12 +289,14 @@ def bank_stress(folder):
 
 
 def core_bank(folder):
-    table = read_table(os.path.join(folder, "core_bank_bits.txt"), rows=10)
+    from arlet.banks import bank_codes
+
     figures = {}
-    for bank in (1, 2):
-        step, code = largest_step_lsb(code_capacitances_ff(*bank_admittances(table, bank)))
-        figures[f"c{bank}_step_max_lsb"] = step
-        figures[f"c{bank}_step_max_code"] = code
+    for prefix in ("", "bare_"):
+        for bank, values in zip((1, 2), bank_codes(folder, prefix=prefix)):
+            step, code = largest_step_lsb(values)
+            figures[f"{prefix}c{bank}_step_max_lsb"] = step
+            figures[f"{prefix}c{bank}_step_max_code"] = code
     return figures
 
 

@@ -20,16 +20,16 @@ import sys
 
 import numpy as np
 
-from arlet.post import ANT_OFFSET, ANTENNA_REFLECTION, CARRIER, R_ANT, R_LOAD, R_TX
+from arlet.constants import ANT_OFFSET, ANTENNA_REFLECTION, CARRIER, R_ANT, R_LOAD, R_TX
+from arlet.bank_record import rating_mark, tx_rating
 from arlet.codes import edge_lsb
-from arlet.decks import ROOT, bench_body, run_deck
+from arlet.decks import ROOT, bench_body, config_corners, run_deck, signoff_sim
 from arlet.errors import MeasurementError
 from arlet.model import BAND_POINTS, CODES, best_codes
 from arlet.rf import relative_isolation_db, transducer_gain_db
 from arlet.spicedata import read_table
 from arlet.tones import tone_amplitudes
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 OUT = os.path.join("build", "records")
 RECORDS = os.path.join("doc", "records")
 ANTENNA_POINTS = 16
@@ -42,19 +42,8 @@ BANK_RECORD = os.path.join(RECORDS, "bank_large_signal.rst")
 
 def fitted_model(corner):
     """Run the model bench at a corner and return its run folder and printed figures."""
-    out = os.path.join(ROOT, OUT, f"model_{corner}")
-    command = ["signoff", "sim", "signoff/arlet.toml", "model", "--corner", corner,
-               "--samples", "0", "-j", "1", "--out", out]
-    subprocess.run(command, cwd=ROOT, check=False, stdout=subprocess.DEVNULL, timeout=3600)
-    folder = os.path.join(out, "spec", "model", corner)
-    log = os.path.join(folder, "command.log")
-    if not os.path.isfile(log):
-        raise MeasurementError(f"the model bench wrote no {log}")
-    with open(log) as handle:
-        printed = dict(re.findall(r"^(\w+) = (\S+)$", handle.read(), re.M))
-    for name in ("code", "gain_error_db"):
-        if name not in printed:
-            raise MeasurementError(f"{log} does not print {name}")
+    _, _, folder, printed = signoff_sim("signoff/arlet.toml", "model", corner,
+                                        os.path.join(OUT, f"model_{corner}"), ("code", "gain_error_db"))
     return folder, printed
 
 
@@ -106,6 +95,22 @@ def vswr_corner(corner):
     return printed, vswr_rows(corner)
 
 
+def balance_lines(balance):
+    """The model's balance network against the transistors', corner by corner.
+
+    balance maps a corner to the model bench's printed figures, of which
+    iso_model_db and iso_transistor_db give the two isolations at the
+    model's own best code.
+    """
+    lines = ["These figures rest on the model's balance network. At the model's own best",
+             "code the model bench finds this isolation on the model and on transistors:", ""]
+    for corner, printed in balance.items():
+        model, transistors = float(printed["iso_model_db"]), float(printed["iso_transistor_db"])
+        lines.append(f"- {corner}: {model:.1f} dB on the model, {transistors:.1f} dB on transistors, "
+                     f"{model - transistors:+.1f} dB apart.")
+    return lines + [""]
+
+
 def vswr_text(results, command):
     lines = [
         "Isolation over the VSWR 1.3 circle",
@@ -119,6 +124,7 @@ def vswr_text(results, command):
         "isolation row. Isolation is taken at equal available power at ANT and TX.",
         "",
     ]
+    lines += balance_lines({corner: printed for corner, (printed, _) in results.items()})
     for corner, (printed, rows) in results.items():
         misses = [row for row in rows if row[3] < ISOLATION_LIMIT_DB]
         title = f"{corner}"
@@ -204,7 +210,7 @@ def compression_corner(corner):
     for power in TX_POWERS_DBM:
         run_model_deck(model_folder, compression_folder(corner, power), "model_duplex.sp",
                        f".param code = {code} tx_dbm = {power}\n")
-    return model_folder, code, compression_gains(corner)
+    return model_folder, code, compression_gains(corner), printed
 
 
 def transistor_compression_gains():
@@ -231,7 +237,17 @@ def transistor_gains(model_folder, code):
     return transistor_compression_gains()
 
 
-def compression_text(results, transistors, thresholds, command):
+def ratings(corners):
+    """Each corner's TX rating from a bank_stress run there, with its command and summary."""
+    return {corner: tx_rating(os.path.join(OUT, "ratings"), corner) for corner in corners}
+
+
+def marks(power, threshold, rating):
+    """The notes on one compression point: outside the model and over the TX rating."""
+    return ", ".join(mark for mark in (outside_model(power, threshold), rating_mark(power, rating)) if mark)
+
+
+def compression_text(results, transistors, thresholds, command, rated, balance=None):
     lines = [
         "RX gain compression under TX leakage",
         "====================================",
@@ -247,6 +263,22 @@ def compression_text(results, transistors, thresholds, command):
         "model and are marked so. The bank record did not run at ss_cold and ff_cold,",
         "and those columns say so.",
         "",
+        "The TX rating at a corner is the TX power at which bank_stress, run at that corner",
+        "by this record, finds a bank device's terminal pair at the kit's 1.6 V. Points above",
+        "it are marked as over the rating.",
+        "",
+        *(balance_lines(balance) if balance else []),
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - TX rating (dBm)",
+        "     - Command",
+    ]
+    for corner, (rating, rating_command, _) in rated.items():
+        lines += [f"   * - {corner}", f"     - {rating:+.2f}", f"     - ``{rating_command}``"]
+    lines += [
+        "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -258,7 +290,7 @@ def compression_text(results, transistors, thresholds, command):
         lines.append(f"   * - {power:+.1f}")
         for corner, (code, gains) in results.items():
             drop = gains[index] - gains[0]
-            mark = outside_model(power, thresholds.get(corner))
+            mark = marks(power, thresholds.get(corner), rated[corner][0])
             lines.append(f"     - {drop:+.2f}" + (f" ({mark})" if mark else ""))
     lines += ["", "Codes: " + ", ".join(f"{corner} {code}" for corner, (code, _) in results.items())
               + ".", ""]
@@ -269,11 +301,12 @@ def compression_text(results, transistors, thresholds, command):
               "the model.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - TX power (dBm)", "     - Model gain (dB)", "     - Transistor gain (dB)",
-              "     - Difference (dB)"]
+              "     - Difference (dB)", "     - TX rating"]
     for power, measured in zip(TRANSISTOR_POWERS_DBM, transistors):
         modelled = gains[int(np.flatnonzero(np.isclose(TX_POWERS_DBM, power))[0])]
         lines += [f"   * - {power:+.1f}", f"     - {modelled:.2f}", f"     - {measured:.2f}",
-                  f"     - {modelled - measured:+.2f}"]
+                  f"     - {modelled - measured:+.2f}",
+                  f"     - {rating_mark(power, rated['tt'][0]) or 'within'}"]
     lines.append("")
     return "\n".join(lines)
 
@@ -285,19 +318,25 @@ def main(argv):
     command = f"make record-{arguments.record}"
     os.makedirs(os.path.join(ROOT, RECORDS), exist_ok=True)
     if arguments.record == "vswr":
-        results = {corner: vswr_corner(corner) for corner in CORNERS}
+        results = {corner: vswr_corner(corner) for corner in config_corners("signoff/arlet.toml")}
         text = vswr_text(results, command)
         path = os.path.join(ROOT, RECORDS, "vswr.rst")
     else:
         thresholds = bank_thresholds()
+        corners = config_corners("signoff/arlet.toml")
+        unknown = [corner for corner in corners if corner not in config_corners("signoff/balance_core.toml")]
+        if unknown:
+            raise MeasurementError(f"signoff/balance_core.toml has no corner {', '.join(unknown)}")
+        rated = ratings(corners)
         results = {}
-        for corner in CORNERS:
-            model_folder, code, gains = compression_corner(corner)
+        balance = {}
+        for corner in corners:
+            model_folder, code, gains, balance[corner] = compression_corner(corner)
             results[corner] = (code, gains)
             if corner == "tt":
                 tt_folder = model_folder
         transistors = transistor_gains(tt_folder, results["tt"][0])
-        text = compression_text(results, transistors, thresholds, command)
+        text = compression_text(results, transistors, thresholds, command, rated, balance)
         path = os.path.join(ROOT, RECORDS, "compression.rst")
     with open(path, "w") as handle:
         handle.write(text)

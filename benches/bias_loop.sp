@@ -6,7 +6,8 @@ arlet-duplex bias_loop: Tian loop gain of the bias cell's CT and VSINK loops, wi
 .param ant_ac=0 ant_amplitude=0 ant_frequency={carrier} second_amplitude=0 second_frequency={carrier}
 .param tx_ac=0 tx_amplitude=0 tx_frequency={carrier}
 .include benches/sources.spice
-Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref probe sense sink_probe sink_sense vdd vdd12 0 receiver
+Xdut tx ant bal outp outn pd iref probe sense sink_probe sink_sense vdd vdd12 0 receiver
+Xbalance bal b0 b1 b2 b3 b4 b5 b6 b7 vdd12 0 balance_network
 
 * Tian probe of the CT loop
 Vprobe probe sense dc 0 ac 1

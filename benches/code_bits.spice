@@ -7,3 +7,4 @@
 .param code_b5 = {floor(code/32) - 2*floor(code/64)}
 .param code_b6 = {floor(code/64) - 2*floor(code/128)}
 .param code_b7 = {floor(code/128) - 2*floor(code/256)}
+.csparam code = {code}

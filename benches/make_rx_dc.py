@@ -66,7 +66,8 @@ def main():
     mapping = {port: BENCH_NETS[port] for port in top_ports}
     devices = hbts(cells, "arlet_rx", lambda node: mapping.get(node, f"xdut.{node.lower()}"), ".xdut")
 
-    lines = ["arlet-duplex rx_dc: every HBT's Vce and current when biased, and its terminals in power-down",
+    lines = ["arlet-duplex rx_dc: every HBT's Vce and current and the output common mode when biased,"
+             " and the HBTs' terminals in power-down",
              "* Written by benches/make_rx_dc.py from the cells in spice/.",
              "* The sign-off row sets VDD to 2.625 V and runs -20 C and 85 C.",
              ".param selft=1 code=135 pd_start=0 pd_end={vdd12} pd_delay=2n",
@@ -88,6 +89,9 @@ def main():
                   f'echo "vce_{label}_v = $&this"',
                   f'echo "ic_{label}_ma = $&current"']
     lines += ["let worst = vecmax(vce)", 'echo "vce_max_v = $&worst"', "",
+              "* output common-mode level, which the mixer input takes DC coupled",
+              "let out_cm = (v(outp) + v(outn)) / 2",
+              'echo "out_cm_v = $&out_cm"', "",
               "* power-down: a transient, because a failed operating point would hide as one",
               "tran 100p 100n",
               f"let vce_pd = vector({len(devices)})",

@@ -1,4 +1,4 @@
-arlet-duplex rx_dc: every HBT's Vce and current when biased, and its terminals in power-down
+arlet-duplex rx_dc: every HBT's Vce and current and the output common mode when biased, and the HBTs' terminals in power-down
 * Written by benches/make_rx_dc.py from the cells in spice/.
 * The sign-off row sets VDD to 2.625 V and runs -20 C and 85 C.
 .param selft=1 code=135 pd_start=0 pd_end={vdd12} pd_delay=2n
@@ -111,6 +111,10 @@ echo "vce_xbias_xqsink_helper_v = $&this"
 echo "ic_xbias_xqsink_helper_ma = $&current"
 let worst = vecmax(vce)
 echo "vce_max_v = $&worst"
+
+* output common-mode level, which the mixer input takes DC coupled
+let out_cm = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm"
 
 * power-down: a transient, because a failed operating point would hide as one
 tran 100p 100n

@@ -1,6 +1,6 @@
 arlet-duplex rx_settle: output envelope of a 28 GHz antenna tone after power-down is released
-* code 0x87 sits mid-range in both banks; settling does not depend on it
-.param selft=1 code=135 pd_start={vdd12} pd_end=0 pd_delay=5n
+* at the searched code, which arlet/receiver.py sets
+.param selft=1 pd_start={vdd12} pd_end=0 pd_delay=5n
 .param ant_ac=0 ant_amplitude={sqrt(8 * r_antenna * 1e-3 * pow(10, -40 / 10))} ant_frequency={carrier} second_amplitude=0 second_frequency={carrier}
 .param tx_ac=0 tx_amplitude=0 tx_frequency={carrier}
 .include benches/sources.spice

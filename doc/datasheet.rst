@@ -26,7 +26,8 @@ Block diagram
      |                                          (B0 to B3)          |
      |                                                      C2 bank (B4 to B7)
      |                                                      and 50 ohm to VSS
-     |                               balance_core: banks, drivers, termination
+     |                               balance_core: banks, drivers, termination,
+     |                               each bank and the termination grounded apart
     lna: npn13G2 cascode pair, 60 pH degeneration, 400 pH tanks with 200 ohm
      |
     buffer: emitter followers, 4 mA sinks, 27 ohm series --> OUTP, OUTN
@@ -97,13 +98,14 @@ Operating conditions
      - The series switch opens the pin, so the receiver draws nothing from the
        reference. The generator then rests at its compliance limit.
    * - Output common-mode level
-     - 1.60 V on OUTP and OUTN at tt (operating point of the schematic with the
-       extracted core, hand run). The mixer input must accept it DC coupled.
+     - OUT_CM_TEXT The mixer input must accept it DC coupled.
    * - TX power rating
      - +10 dBm at TX. The limiting pair is the drain to body of the C1 MSB's
        switch (XSW3) at the 50 ohm code, which reaches the kit's 1.6 V at
-       +12.1 to +12.8 dBm (``bank_stress``, extracted core alone, in the
-       sign-off run of commit 3d81be0).
+       TX_MAX_TEXT dBm (``bank_stress``, extracted core alone, in the sign-off
+       run named under Performance).
+   * - Code change under TX
+     - CODE_CHANGE_TEXT
    * - Power-down voltage criterion
      - In power-down every HBT base is held at a low impedance and no device
        conducts, so the open-base Vce limit does not apply. The criterion is the
@@ -116,7 +118,11 @@ Performance
 Each row of the specification at each corner of the lock. "Transistors,
 extracted core" means lna, buffer and bias as schematics with balance_core's
 extracted view (Magic's capacitance, with each RF switch merged back into one
-device of its finger count with rfmode = 1). The corners are tt (2.5 V, 27 C),
+device of its finger count with rfmode = 1), its strips, Lser and the ground
+returns of both banks and of the termination carried at the top level. The best
+code comes from the composed search (balance_network alone at every code, joined
+at BAL with one run of the rest), and every figure from the whole receiver at
+that code. The corners are tt (2.5 V, 27 C),
 ss_cold (2.375 V, -20 C), ss_hot (2.375 V, 85 C) and ff_cold (2.625 V, -20 C).
 Power-down current runs at 85 C and the HBT Vce row at 2.625 V at -20 C and
 85 C, and the mismatch row runs ten samples at tt.
@@ -130,14 +136,14 @@ stretch row asks for 20 dB.
 Power-down
 ----------
 
-In the sign-off run of commit 3d81be0 (rx_dc, 2.625 V, -20 C and 85 C at each
-corner, schematic with the extracted core) the largest collector-base voltage of
-any HBT in power-down is 2.63 V, against vbc_max of 5.1 V, and the least voltage
-on any HBT terminal is -6.1 uV. The cascode emitters were pulled 0.3 V below
+In the sign-off run named under Performance (rx_dc, 2.625 V, -20 C and 85 C at
+each corner, schematic with the extracted core) the largest collector-base
+voltage of any HBT in power-down is VBC_PD_TEXT V, against vbc_max of 5.1 V, and
+the least voltage on any HBT terminal is NODE_PD_TEXT. The cascode emitters were pulled 0.3 V below
 VSS before the 100 and 400 kohm returns went in (``doc/failures.rst``). The receiver draws
 at most 1.8 uA at 85 C with the reference current applied (powerdown_current).
 After release, while VCAS still lags CT, the largest cascode Vce is 1.39 to
-1.44 V (rx_settle's record cascode_vce_release_max_v in the same run).
+CASCODE_TEXT V (rx_settle's record cascode_vce_release_max_v in the same run).
 
 Model
 -----
@@ -157,6 +163,14 @@ compares. The gain error is the row model_gain. The noise figure and the input
 
 .. include:: datasheet_model.rst
 
+The model bench also prints, as records, the model's isolation at its own best
+code against the transistors' isolation at that code, and the gain error at
+26 and 30 GHz. The model's balance network carries no ground return, and its
+isolation differs from the transistors' by several dB (table above), about a
+tenth of a C1 LSB in the reflection that sets isolation near 40 dB. The cause
+is open (``doc/failures.rst``). The records that rest on the model's balance
+network, the VSWR record and the compression record, quote this difference.
+
 The model's noise figure is 0.13 to 0.20 dB above the transistors'. It holds
 the amplifier's noise as one input voltage, fitted with the input shorted, and
 no input noise current. The two compression points agree within 0.01 dB by
@@ -171,8 +185,21 @@ Isolation is bounded by the code step (design review D8). At tt one C1 LSB
 moves r, the LNA-input voltage for a 1 V TX drive over that for a 1 V ANT
 drive, by 0.097 and one C2 LSB by 0.031, nearly at right angles. The worst
 placement then leaves abs(r) = 0.051, which is 25.9 dB, or 28.9 dB at equal
-available power. With the route inductance of the drawn core, the largest code
-step is 1.21 LSB (``doc/records/bank_steps.rst``).
+available power. With each bank's ground return and the route inductance of the
+drawn core, the largest code step is 1.26 LSB (``doc/records/bank_steps.rst``).
+The returns make each bank act larger: the all-on C1 bank reads 556 fF with them
+and 473 fF without (``core_bank`` at tt on the extraction, design review E1).
+
+Touchstone model
+----------------
+
+``make touchstone`` runs ``rx_stab`` at every corner and writes
+``build/touchstone/arlet_rx_CORNER.s2p``, the receiver's two-port from ANT
+(50 ohm) to the differential output (100 ohm), 1 to 100 GHz at 20 points a
+decade, at that corner's best code. The files are Touchstone 2.0, which keeps
+each port's own reference impedance. They come from the composed search on the
+extracted core with lna, buffer and bias as schematics, and the lumped
+passives' Q holds only at 28 GHz.
 
 Records
 -------
@@ -191,41 +218,51 @@ made it.
      - ``make record-vswr``
      - model, fitted on the extracted core
      - all 64 cases met at the four corners, with the least isolation 26.4 dB
-       (ss_cold) and the best code at least 1 LSB from every bank end
+       (ss_cold), in the run before the ground returns. The model's balance
+       network is several dB off the transistors' (Model above).
    * - ``compression.rst``
      - ``make record-compression``
      - model, with three powers on transistors at tt
      - at +15 dBm TX the RX gain falls by 0.04 dB at tt and by 0.41 to
-       0.71 dB at the other corners. On transistors at tt it rises by 0.07 dB
-       at +15 dBm, and the model reads 0.08 to 0.19 dB under the transistors.
+       0.71 dB at the other corners, in the run before the ground returns.
+       Points above each corner's TX rating are marked as over it when the
+       record is made again.
    * - ``bank_large_signal.rst``
      - ``make record-bank``
      - extracted core
      - Z_BAL stays within 0.05 of its small-signal reflection coefficient up
-       to +15 dBm TX at tt and ss_hot, the top of the sweep.
+       to +15 dBm TX at tt and ss_hot, the top of the sweep, in the run before
+       the ground returns.
    * - ``coverage.rst``
      - ``make coverage``
-     - transistors, extracted core
+     - transistors, extracted core with its returns
      - rx_ac at eight antennas on the VSWR 1.3 circle at tt, ss_cold and
-       ss_hot. All 24 cases met, 26.4 to 48.7 dB.
+       ss_hot. All 24 cases met, 25.1 to 45.8 dB, with the best code at least
+       2 LSB inside both banks.
    * - ``bank_steps.rst``
      - ``make bank-steps``
-     - schematic core with the layout's routes
-     - largest code step 1.21 LSB
+     - schematic core with the layout's returns and routes
+     - largest code step 1.26 LSB
+   * - ``code_change.rst``
+     - ``make record-code-change``
+     - extracted core with its returns
+     - CODE_CHANGE_RECORD_TEXT
    * - ``crossed_corners.rst``
      - ``make crossed``
      - transistors, extracted core
      - every block's shortest benches at four crossed corners, met except
        settling at ff, 85 C, 2.375 V, which has no power-down operating point
-       with self-heating on
+       with self-heating on, in the run before the ground returns
 
 Plots
 -----
 
-Drawn by ``doc/plots.py``. The isolation map, settling and gain and noise
-plots come from the tt run folders of the sign-off run of commit 3d81be0, the
-VSWR and compression plots from the runs of ``make record-vswr`` and
-``make record-compression``, and the layout from ``doc/layout_plot.py``.
+Drawn by ``doc/plots.py``. The isolation map (the composed search) and the
+settling plot come from the tt run folders of the sign-off run named under
+Performance, the gain and noise plot from the model bench's tt run of commit
+3d81be0, the VSWR and compression plots from the runs of ``make record-vswr``
+and ``make record-compression`` before the ground returns, and the layout from
+``doc/layout_plot.py``.
 
 .. image:: isolation_map.png
 .. image:: gain_noise.png
@@ -242,6 +279,12 @@ Not covered
   electromagnetic simulation backs them.
 - lna, buffer and bias are schematics with estimated wire loads. Only
   balance_core is drawn and extracted, and Magic extracts capacitance only.
+  Its strips, bit routes and ground returns are estimated from the drawing by
+  a bar formula and carried at the top level.
+- The model's balance network has no ground return and differs from the
+  transistors' in isolation at its own code by several dB.
+- The VSWR, compression, bank and crossed-corner records were made before the
+  ground returns and have not been made again.
 - Noise is from ngspice's .noise. Devices are silent in the transients.
 - The operating point takes gmin stepping at every corner
   (``doc/failures.rst``).

@@ -17,7 +17,11 @@ import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+sys.path.insert(0, ROOT)
+
+from arlet.decks import config_corners  # noqa: E402
+
+CORNERS = tuple(config_corners("signoff/arlet.toml"))
 CONFIGURATIONS = ("arlet", "balance_core")
 OUTPUT = os.path.join(HERE, "datasheet_results.rst")
 MODEL_OUTPUT = os.path.join(HERE, "datasheet_model.rst")
@@ -27,6 +31,8 @@ MODEL_FIGURES = (("code", "best code on the model", "{:.0f}"),
                  ("gain_error_db", "gain error (dB)", "{:.3f}"),
                  ("iso_model_db", "isolation at that code, model (dB)", "{:.1f}"),
                  ("iso_transistor_db", "isolation at that code, transistors (dB)", "{:.1f}"),
+                 ("gain_error_26_db", "gain error at 26 GHz (dB)", "{:.2f}"),
+                 ("gain_error_30_db", "gain error at 30 GHz (dB)", "{:.2f}"),
                  ("nf_model_db", "noise figure, model (dB)", "{:.2f}"),
                  ("nf_transistor_db", "noise figure, transistors (dB)", "{:.2f}"),
                  ("p1db_model_dbm", "input 1 dB compression, model (dBm)", "{:.2f}"),

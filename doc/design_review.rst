@@ -308,3 +308,180 @@ extracted (the C2 bank agrees within 0.3 fF):
      - 55.2
      - 4.34
      - 5.64
+
+Review of the drawn core and of the plan beyond the specification
+-----------------------------------------------------------------
+
+The landed build (balance_core drawn and extracted, the Verilog-A model, its
+records and the datasheet) was reviewed as netlists and run folders, with a
+clean-clone CI run, short runs of ``core_bank`` with an inductor in the core's
+ground and held-out runs. The changed plan was then read again. Its findings
+are E1 to E11. "Extracted" again means the project's extracted view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The core's one VSS pin sat at its far corner. The C1 bank returned through
+       about 120 pH and the C2 bank through about 85 pH, and on the extraction
+       10 pH in the core's ground moved the C1 MSB by about one LSB.
+     - serious
+     - Each bank's plane is its own net (VSS_C1, VSS_C2) and rises through via
+       fields beside its bottom MIMs to a TopMetal2 pad over the bank. The
+       termination and the fixed MIM return on a bar of their own (VSS_T) to a
+       field beside the TERM strip. ``make layout`` estimates each return
+       (12.1, 12.1 and 15.2 pH) and stops unless ``spice/arlet_rx.spice``
+       carries those values.
+     - ``core_bank`` at tt on the extraction prints every bit with the returns
+       and, as ``bare_``, with all three at zero. The table after this one gives
+       each bit's shift. Every row of ``signoff/arlet.toml`` simulates the
+       returns.
+   * - E2
+     - One inductor at the core's VSS acts only in series at BAL, and
+       ``core_bank``'s C2 figure assumed a termination straight to ground.
+     - serious
+     - ``grounded_core`` in ``spice/arlet_rx.spice`` carries each return in
+       series with its own bank, or with the termination, alone.
+       ``core_bank`` reports the whole admittance at TERM with the termination
+       as it is connected (``term_off_ff``, ``term_on_ohm`` and the like).
+     - ``core_bank`` (``signoff sim signoff/balance_core.toml core_bank
+       --corner tt``, extracted): TERM all-off 183.1 fF and 45.8 ohm, all-on
+       608.7 fF and 23.2 ohm, against 186.4 fF, 47.3 ohm, 531.8 fF and 29.0 ohm
+       with the returns at zero.
+   * - E3
+     - A ground pin beside BAL cannot meet a quarter LSB on this floorplan.
+     - serious
+     - The fields sit over the banks as in E1, and the acceptance is stated in
+       isolation's terms.
+     - ``doc/records/bank_steps.rst`` (``make bank-steps``, schematic, tt): the
+       largest step is 1.26 LSB in each bank with the returns and routes
+       carried. ``doc/records/coverage.rst`` (``make coverage``, extracted, tt,
+       ss_cold and ss_hot): all 24 antennas met, the best code at least 2 LSB
+       inside both banks, 25.1 to 45.8 dB. The worst bottom-plate point still
+       lies about 20 um of plane from its field, not the few microns first
+       aimed at, and the estimate carries it.
+   * - E4
+     - model_gain cannot catch a wrong balance model: the gain error is 0.01 dB
+       while the model's isolation was 2.7 dB off the transistors'.
+     - minor
+     - The model bench prints, as records, the model's isolation at its own
+       best code against the transistors' at that code, and the gain at 26 and
+       30 GHz against the transistors'.
+     - ``model`` (tt, extracted, before the last refinement of the returns):
+       37.1 dB on the model against 44.8 dB on transistors, and gain errors of
+       0.56 dB at 26 GHz and 0.55 dB at 30 GHz. The model carries no ground
+       return, and carrying one in a trial removed only 1.3 dB of the error,
+       so the cause is open (``doc/failures.rst``). The records that rest on
+       the model's balance network say so.
+   * - E5
+     - Settling, transient gain and IIP3 ran at code 135, not the searched
+       code.
+     - minor
+     - ``rx_settle`` and ``rx_ip3`` are command benches that search by
+       composition and run at the corner's best code, which they print.
+     - ``rx_settle`` and ``rx_ip3`` print ``code`` at every corner.
+   * - E6
+     - Records quote behaviour above the TX rating.
+     - minor
+     - E6_FIX
+     - E6_COVER
+   * - E7
+     - A code change under TX was never run.
+     - minor
+     - E7_FIX
+     - E7_COVER
+   * - E8
+     - Figures not tied to the commit they describe, the output common mode
+       from a hand run, no wire loads on bias.
+     - minor
+     - ``rx_dc`` prints ``out_cm_v``. ``spice/bias.spice`` carries 2 to 4 fF on
+       each net that leaves the cell or runs far. The datasheet's tables are
+       written by ``doc/datasheet_table.py`` from the sign-off run of the
+       commit they describe.
+     - ``rx_dc`` at every corner. The bias wire loads moved ``bias_loop`` by
+       0.07 degrees and ``rx_settle`` by 0.09 ns at tt (schematic runs before
+       and after).
+   * - E9
+     - The CPU budget credited the composed search with savings it cannot make.
+     - minor
+     - The budget was restated, with ``rx_settle`` the longest job.
+     - The README's CPU table, before and after, and the CI run's wall time.
+   * - E10
+     - Subtracting route estimates from the lumped degeneration errs the
+       unsafe way.
+     - minor
+     - Not built yet: it applies when the LNA is drawn.
+     - The drawn LNA's route estimates, in later work.
+   * - E11
+     - Routes on internal nets of the LNA and buffer cannot be carried at the
+       top level.
+     - minor
+     - Not built yet: it applies when the LNA and buffer are drawn.
+     - The drawn blocks' internal route estimates against 0.1 dB of gain, in
+       later work.
+
+Each bit of the C1 bank at tt and 28 GHz from the same ``core_bank`` run on the
+extraction, with the returns at their estimates and at zero. One LSB is the bank's
+mean step with the returns at zero, 23.0 fF. The C2 bank's bits agree within
+0.3 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - On (fF), returns
+     - Off (fF), returns
+     - Q on, returns
+     - On (fF), no return
+     - Off (fF), no return
+     - Q on, no return
+     - Shift of on (LSB)
+   * - 0
+     - 33.3
+     - 8.22
+     - 4.33
+     - 31.1
+     - 7.87
+     - 4.41
+     - 0.09
+   * - 1
+     - 67.5
+     - 17.3
+     - 5.39
+     - 62.6
+     - 16.5
+     - 5.57
+     - 0.21
+   * - 2
+     - 133.2
+     - 30.9
+     - 5.27
+     - 121.8
+     - 29.5
+     - 5.63
+     - 0.50
+   * - 3
+     - 269.4
+     - 57.5
+     - 4.94
+     - 239.6
+     - 55.3
+     - 5.64
+     - 1.29
+   * - all on
+     - 556.0
+     - 130.3 (all off)
+     - 4.39
+     - 473.3
+     - 127.8 (all off)
+     - 5.75
+     - 3.6
+
+The largest step between adjacent codes in this run is 1.14 LSB in each bank with
+the returns, and 1.02 LSB without.

@@ -236,3 +236,60 @@ failed. Without that switch the operating point converged. The replica's
 cascode emitter now returns through 400 kohm, like the LNA's, which takes 3 uA
 of the replica's 1 mA when biased. The power-down operating point then
 converged at all four corners in hand runs.
+
+Probe paths into the grounded core on the extraction
+----------------------------------------------------
+
+With each bank's return carried, balance_network holds the core one level
+deeper (``xcore.xcore``). On the extraction signoff rewrote the probe
+``xcore.xcore.drain0`` of ``bank_stress`` to ``xcore.xcore_drain0``, a vector
+that does not exist, so the bench failed. Both core benches now name the
+path in a control variable (``set core``, then ``v({$core}.drain0)``).
+
+Via fields of the bank grounds
+------------------------------
+
+Four drawing faults met while grounding each bank through its own fields, each
+found by the kit's DRC deck or by LVS:
+
+- The rppd cells already carry Via1 on their heads, so a via stack from
+  Metal1 drew a second, interleaved array (88 V1.b errors). The stack now
+  starts at Metal2.
+- One TopMetal2 pad over a whole bank (48 by 61 um) needs slits (Slt.c). Each
+  bank's fields now carry their own TopMetal2, joined by an 8 um bar.
+- A field 0.9 um tall gets TopMetal2 1.9 um wide, under TM2.a and TM2.b.
+- Magic cuts TopVia2 in squares of 0.9 um, 1.06 um apart and 0.5 um inside
+  the field, so a field under 1.9 um tall gets none. The termination's pad was
+  then an island, and LVS found VSS_T empty. A field along bit 1's bottom MIM
+  had the same fault without any check failing, because its TopMetal1 still
+  joined the plane: it could not rise, yet the return estimate counted it.
+  We removed it. Every field is now at least 1.9 um tall, and the estimate
+  takes each field's rise through TopVia1 over its footprint and through the
+  TopVia2 array that Magic cuts. The C1 and C2 returns went from 9.9 to
+  12.1 pH.
+
+The termination's return on the C2 plane
+----------------------------------------
+
+The first redraw grounded the four termination rppd and the fixed MIM on a
+Metal5 bar 0.9 um wide that joined the C2 plane up to 38 um from the farthest
+rppd, about 23 to 30 pH in series with the termination alone, neither
+estimated nor carried. In a schematic trial at tt, 23 pH there moved the best
+code by one C2 LSB (165 to 181). The termination now has its own net, VSS_T,
+on a bar 4 to 5 um wide with its own field beside the TERM strip, estimated at
+15.2 pH and carried. Giving that field the whole slot beside bit 7's switch
+raised the C2 return from 9.9 to 17.2 pH, so the slot holds two fields, the
+C2 plane's and the termination's.
+
+The model's isolation against the transistors'
+----------------------------------------------
+
+With the returns carried, the model bench's isolation at its own best code at
+tt read 37.1 dB against 44.8 dB on transistors at that code (extracted core,
+returns at 9.9 pH), where the review had found 2.7 dB of difference before.
+The model's bank sums each bit's fitted step and carries no return. A trial
+with the returns in the Verilog-A bank, fitted from ``core_bank``'s return-free
+figures, left 6.4 dB, so the returns are not the main cause. The difference is
+about 0.12 of a C1 LSB in r, so the model's balance agrees to about a tenth of
+an LSB, which is where isolation near 40 dB is decided. The cause is open, and
+the records that rest on the model's balance network say so.

@@ -23,11 +23,14 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from arlet.envelope import final_level, peak_envelope  # noqa: E402
-from arlet.post import CARRIER, R_ANT, R_LOAD, R_TX, _falling_edge  # noqa: E402
-from arlet.records import (ANTENNA_POINTS, CORNERS, TRANSISTOR_POWERS_DBM,  # noqa: E402
+from arlet.constants import CARRIER, R_ANT, R_LOAD  # noqa: E402
+from arlet.post import _falling_edge  # noqa: E402
+from arlet.decks import config_corners  # noqa: E402
+from arlet.receiver import composed_isolation  # noqa: E402
+from arlet.records import (ANTENNA_POINTS, TRANSISTOR_POWERS_DBM,  # noqa: E402
                            TX_POWERS_DBM, compression_gains, transistor_compression_gains,
                            vswr_rows)
-from arlet.rf import noise_figure_db, relative_isolation_db, transducer_gain_db  # noqa: E402
+from arlet.rf import noise_figure_db, transducer_gain_db  # noqa: E402
 from arlet.spicedata import read_table  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -38,10 +41,8 @@ def corner_of(folder):
 
 
 def isolation_map(folder, source):
-    table = read_table(os.path.join(folder, "rx_ac_codes.txt"), rows=256)
-    codes = np.rint(np.real(table["codes"])).astype(int)
-    r_ant = np.real(table["ant_resistance"])
-    iso = relative_isolation_db(table["vrx_ant"], table["vrx_tx"], 1.0, r_ant, 1.0, R_TX)
+    iso = composed_isolation(folder)
+    codes = np.arange(iso.size)
     grid = np.full((16, 16), np.nan)
     grid[codes >> 4, codes & 15] = iso
     figure, axes = plt.subplots(figsize=(5.2, 4.2))
@@ -50,7 +51,7 @@ def isolation_map(folder, source):
     axes.plot(best[1], best[0], "r+", markersize=12)
     axes.set_xlabel("C1 bank code, B[3:0]")
     axes.set_ylabel("C2 bank code, B[7:4]")
-    axes.set_title(f"Isolation at 28 GHz, 50 ohm antenna ({corner_of(folder)}, {source})", fontsize=9)
+    axes.set_title(f"Composed isolation at 28 GHz, 50 ohm antenna ({corner_of(folder)}, {source})", fontsize=9)
     figure.colorbar(image, label="isolation (dB)")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "isolation_map.png"), dpi=100)
@@ -106,7 +107,7 @@ def gain_and_noise(folder, source):
 def vswr_circle(source):
     figure, axes = plt.subplots(figsize=(5.2, 3.4))
     angles = 360.0 * np.arange(ANTENNA_POINTS) / ANTENNA_POINTS
-    for corner in CORNERS:
+    for corner in config_corners("signoff/arlet.toml"):
         rows = vswr_rows(corner)
         axes.plot(angles, [row[3] for row in rows], "o-", ms=3, label=corner)
     axes.axhline(25, color="tab:red", lw=0.8, label="25 dB limit")
@@ -123,7 +124,7 @@ def vswr_circle(source):
 def compression(source):
     figure, axes = plt.subplots(figsize=(5.2, 3.4))
     # ss_cold and ff_cold nearly coincide, so each corner has its own line style
-    for corner, style in zip(CORNERS, ("o-", "s--", "^-", "v:")):
+    for corner, style in zip(config_corners("signoff/arlet.toml"), ("o-", "s--", "^-", "v:")):
         gains = compression_gains(corner)
         axes.plot(TX_POWERS_DBM, gains - gains[0], style, ms=3, label=f"model, {corner}")
     measured = transistor_compression_gains()

@@ -3,6 +3,18 @@
 * hybrid windings and the balance network's inductors, shared with the model
 .param hybrid_primary = 215p hybrid_secondary = 300p
 .param series_inductance = 190p bal_strip = 8.3p term_strip = 8.6p
+.param c1_return = 12.1p c2_return = 12.1p term_return = 15.2p
+
+* The core with each bank's ground return, from its plane to the macro's
+* ground, as make layout estimates it. Every bit of a bank shares its return,
+* so it sits in series with that bank alone, and the termination's return in
+* series with the termination alone.
+.subckt grounded_core BAL TERM B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS
+Xcore BAL TERM B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS GROUND_C1 GROUND_C2 GROUND_T balance_core
+Xreturn_c1 GROUND_C1 VSS inductor l={c1_return} $ C1 return, make layout checks this estimate
+Xreturn_c2 GROUND_C2 VSS inductor l={c2_return} $ C2 return, likewise
+Xreturn_term GROUND_T VSS inductor l={term_return} $ termination return, likewise
+.ends grounded_core
 
 * The drawn core with Lser between its banks. Magic extracts no inductance, so
 * the strips inside the core from BAL and TERM to their bits are carried here
@@ -11,7 +23,7 @@
 Xstrip_bal BAL BAL_CORE inductor l={bal_strip} $ BAL strip, make layout checks this estimate
 Xlser BAL TERM_OUTER inductor l={series_inductance} $ with the TERM strip 199 pH, codes inside both banks
 Xstrip_term TERM_OUTER TERM_CORE inductor l={term_strip} $ TERM strip, make layout checks this estimate
-Xcore BAL_CORE TERM_CORE B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS balance_core
+Xcore BAL_CORE TERM_CORE B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS grounded_core
 .ends balance_network
 
 * LNA with its degeneration and tank, the buffer and the bias cell: the block
@@ -26,21 +38,21 @@ Xbuffer CP CN OUTP OUTN VSINK VDD VSS buffer
 Xbias IREF PD CT CTS VCAS VSINK VSINKS VDD VDD12 VSS bias
 .ends amplifier
 
-* The receiver with the bias loops' sense nodes brought out, the replica's CTS
-* beside CT and the sink reference's VSINKS beside VSINK, so that the loop-gain
-* bench can break each loop there.
-.subckt receiver TX ANT OUTP OUTN B0 B1 B2 B3 B4 B5 B6 B7 PD IREF CT CTS VSINK VSINKS VDD VDD12 VSS
+* The receiver but its balance network, which meets it at BAL, with the bias
+* loops' sense nodes brought out, the replica's CTS beside CT and the sink
+* reference's VSINKS beside VSINK, so that the loop-gain bench can break each
+* loop there. The code search composes the balance network with this at BAL.
+.subckt receiver TX ANT BAL OUTP OUTN PD IREF CT CTS VSINK VSINKS VDD VDD12 VSS
 * hybrid match, mirrored on the ANT and BAL sides so that balance is Z_BAL = Z_ANT
 XC_ant ANT HA cap_cmim w=8.5u l=8.5u $ 110 fF, fitted with the windings for least loss
 XC_bal BAL HB cap_cmim w=8.5u l=8.5u $ mirror of XC_ant
 Xhybrid HA HB TX RXP RXN CT hybrid lp={hybrid_primary} ls={hybrid_secondary} $ 4.0 dB ANT to LNA input, S11 under -12 dB
-
-Xbalance BAL B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS balance_network
 
 Xamplifier RXP RXN OUTP OUTN CT CTS VSINK VSINKS PD IREF VDD VDD12 VSS amplifier
 .ends receiver
 
 * the macro: the replica senses CT at the centre tap, the sink reference VSINK
 .subckt arlet_rx TX ANT OUTP OUTN B0 B1 B2 B3 B4 B5 B6 B7 PD IREF VDD VDD12 VSS
-Xrx TX ANT OUTP OUTN B0 B1 B2 B3 B4 B5 B6 B7 PD IREF CT CT VSINK VSINK VDD VDD12 VSS receiver
+Xrx TX ANT BAL OUTP OUTN PD IREF CT CT VSINK VSINK VDD VDD12 VSS receiver
+Xbalance BAL B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS balance_network
 .ends arlet_rx

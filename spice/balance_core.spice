@@ -16,7 +16,12 @@
 * resistances hold the all-off C1 bank's Q near 10 (20 with the drawn wiring).
 * Their drains take the inner diffusions, so the node with the large swing has
 * the smaller junction.
-.subckt balance_core BAL TERM B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS
+* Each bank returns to ground through its own plane and via field, VSS_C1 for
+* the C1 bank and VSS_C2 for the C2 bank, and the termination through its own
+* bar and via field, VSS_T. The macro's top-metal ground joins them to VSS, and
+* the top level carries each return's inductance in series with its bank or
+* the termination alone.
+.subckt balance_core BAL TERM B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS VSS_C1 VSS_C2 VSS_T
 
 * C1 bank on BAL, bit 0 (30 fF)
 XNA0 complement0 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -30,7 +35,7 @@ XSW0 drain0 gate0 source0 VSS sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=2.7
 XRD0 drain0 bias0 VSS rhigh w=0.5u l=15u b=0 $ drain bias, 49 kohm
 XRS0 source0 bias0 VSS rhigh w=0.5u l=15u b=0 $ source bias, 49 kohm
 XCT0 BAL drain0 cap_cmim w=5u l=5u $ 41 fF, with the switch's 10 fF off for a 25.6 fF step
-XCB0 source0 VSS cap_cmim w=7.35u l=16.5u $ 183 fF source return, as tall as the top MIM
+XCB0 source0 VSS_C1 cap_cmim w=7.35u l=16.5u $ 183 fF source return, as tall as the top MIM
 
 * C1 bank, bit 1 (60 fF)
 XNA1 complement1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -44,7 +49,7 @@ XSW1 drain1 gate1 source1 VSS sg13_lv_nmos w=38.4u l=0.13u ng=8 as=8.736p ad=7.2
 XRD1 drain1 bias1 VSS rhigh w=0.5u l=15u b=0 $ drain bias
 XRS1 source1 bias1 VSS rhigh w=0.5u l=15u b=0 $ source bias
 XCT1 BAL drain1 cap_cmim w=7.2u l=7.2u $ 79 fF, trimmed for a binary step
-XCB1 source1 VSS cap_cmim w=7.2u l=28.8u $ 313 fF, four times the top, as tall as it
+XCB1 source1 VSS_C1 cap_cmim w=7.2u l=28.8u $ 313 fF, four times the top, as tall as it
 
 * C1 bank, bit 2 (120 fF)
 XNA2 complement2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -58,8 +63,8 @@ XSW2 drain2 gate2 source2 VSS sg13_lv_nmos w=76.8u l=0.13u ng=16 as=16.03p ad=14
 XRD2 drain2 bias2 VSS rhigh w=0.5u l=15u b=0 $ drain bias
 XRS2 source2 bias2 VSS rhigh w=0.5u l=15u b=0 $ source bias
 XCT2 BAL drain2 cap_cmim w=10.1u l=10.1u $ 155 fF
-XCB2a source2 VSS cap_cmim w=10.1u l=20.2u $ 615 fF in two halves
-XCB2b source2 VSS cap_cmim w=10.1u l=20.2u
+XCB2a source2 VSS_C1 cap_cmim w=10.1u l=20.2u $ 615 fF in two halves
+XCB2b source2 VSS_C1 cap_cmim w=10.1u l=20.2u
 
 * C1 bank, bit 3 (240 fF)
 XNA3 complement3 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -73,8 +78,8 @@ XSW3 drain3 gate3 source3 VSS sg13_lv_nmos w=153.6u l=0.13u ng=32 as=30.62p ad=2
 XRD3 drain3 bias3 VSS rhigh w=0.5u l=15u b=0 $ drain bias
 XRS3 source3 bias3 VSS rhigh w=0.5u l=15u b=0 $ source bias, 60 ns with the bottom MIMs
 XCT3 BAL drain3 cap_cmim w=14.25u l=14.25u $ 307 fF
-XCB3a source3 VSS cap_cmim w=14.25u l=28.5u $ 1.22 pF in two halves
-XCB3b source3 VSS cap_cmim w=14.25u l=28.5u
+XCB3a source3 VSS_C1 cap_cmim w=14.25u l=28.5u $ 1.22 pF in two halves
+XCB3b source3 VSS_C1 cap_cmim w=14.25u l=28.5u
 
 * C2 bank on TERM, bit 0 (30 fF)
 XNA4 complement4 B4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -88,7 +93,7 @@ XSW4 drain4 gate4 source4 VSS sg13_lv_nmos w=14.4u l=0.13u ng=2 as=4.896p ad=2.7
 XRD4 drain4 bias4 VSS rhigh w=0.5u l=15u b=0 $ drain bias
 XRS4 source4 bias4 VSS rhigh w=0.5u l=15u b=0 $ source bias
 XCT4 TERM drain4 cap_cmim w=5u l=5u $ 41 fF
-XCB4 source4 VSS cap_cmim w=7.35u l=16.5u $ 183 fF source return, as tall as the top MIM
+XCB4 source4 VSS_C2 cap_cmim w=7.35u l=16.5u $ 183 fF source return, as tall as the top MIM
 
 * C2 bank, bit 1 (60 fF)
 XNA5 complement5 B5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -102,7 +107,7 @@ XSW5 drain5 gate5 source5 VSS sg13_lv_nmos w=38.4u l=0.13u ng=8 as=8.736p ad=7.2
 XRD5 drain5 bias5 VSS rhigh w=0.5u l=15u b=0 $ drain bias
 XRS5 source5 bias5 VSS rhigh w=0.5u l=15u b=0 $ source bias
 XCT5 TERM drain5 cap_cmim w=7.2u l=7.2u $ 79 fF
-XCB5 source5 VSS cap_cmim w=7.2u l=28.8u $ 313 fF
+XCB5 source5 VSS_C2 cap_cmim w=7.2u l=28.8u $ 313 fF
 
 * C2 bank, bit 2 (120 fF)
 XNA6 complement6 B6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -116,8 +121,8 @@ XSW6 drain6 gate6 source6 VSS sg13_lv_nmos w=76.8u l=0.13u ng=16 as=16.03p ad=14
 XRD6 drain6 bias6 VSS rhigh w=0.5u l=15u b=0 $ drain bias
 XRS6 source6 bias6 VSS rhigh w=0.5u l=15u b=0 $ source bias
 XCT6 TERM drain6 cap_cmim w=10.1u l=10.1u $ 155 fF
-XCB6a source6 VSS cap_cmim w=10.1u l=20.2u $ 615 fF in two halves
-XCB6b source6 VSS cap_cmim w=10.1u l=20.2u
+XCB6a source6 VSS_C2 cap_cmim w=10.1u l=20.2u $ 615 fF in two halves
+XCB6b source6 VSS_C2 cap_cmim w=10.1u l=20.2u
 
 * C2 bank, bit 3 (240 fF)
 XNA7 complement7 B7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ DC loads only
@@ -131,19 +136,19 @@ XSW7 drain7 gate7 source7 VSS sg13_lv_nmos w=153.6u l=0.13u ng=32 as=30.62p ad=2
 XRD7 drain7 bias7 VSS rhigh w=0.5u l=15u b=0 $ drain bias
 XRS7 source7 bias7 VSS rhigh w=0.5u l=15u b=0 $ source bias
 XCT7 TERM drain7 cap_cmim w=14.25u l=14.25u $ 307 fF
-XCB7a source7 VSS cap_cmim w=14.25u l=28.5u $ 1.22 pF in two halves
-XCB7b source7 VSS cap_cmim w=14.25u l=28.5u
+XCB7a source7 VSS_C2 cap_cmim w=14.25u l=28.5u $ 1.22 pF in two halves
+XCB7b source7 VSS_C2 cap_cmim w=14.25u l=28.5u
 
 * Termination and C2 offset
 * Loss in the C2 switches lowers the real part at TERM, so a 50 ohm antenna needs
 * 350 to 520 fF on TERM rather than the lossless 300 fF. A fixed 35 fF with the
 * drawn wiring keeps that code inside the bank over the VSWR 1.3 circle, and it
 * counts in the C2 all-off capacitance.
-XCF TERM VSS cap_cmim w=4.6u l=4.6u $ 35 fF offset
-XRT0 TERM VSS VSS rppd w=5u l=3.59u b=0 $ 200 ohm strip
-XRT1 TERM VSS VSS rppd w=5u l=3.59u b=0 $ four in parallel, 50 ohm
-XRT2 TERM VSS VSS rppd w=5u l=3.59u b=0 $ 20 um total width
-XRT3 TERM VSS VSS rppd w=5u l=3.59u b=0 $ 0.6 mA/um at +15 dBm TX
+XCF TERM VSS_T cap_cmim w=4.6u l=4.6u $ 35 fF offset
+XRT0 TERM VSS_T VSS rppd w=5u l=3.59u b=0 $ 200 ohm strip
+XRT1 TERM VSS_T VSS rppd w=5u l=3.59u b=0 $ four in parallel, 50 ohm
+XRT2 TERM VSS_T VSS rppd w=5u l=3.59u b=0 $ 20 um total width
+XRT3 TERM VSS_T VSS rppd w=5u l=3.59u b=0 $ 0.6 mA/um at +15 dBm TX
 
 * Off-state bias
 * An off bit's drain carries about 0.84 of the BAL swing on top of its bias,

@@ -99,4 +99,14 @@ XMstart_nmos_done start done VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0
 XMcharge_top VDD start replica_top VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=8.5p ad=6.8p ps=52u pd=42u $ charges helper base, hence CT
 XMcharge_cascode VDD start VCAS VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ charges VCAS
 XMcharge_sink VDD start sink_top VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ charges sink helper base
+
+* wire loads
+C_wire_ct CT VSS 4f
+C_wire_vcas VCAS VSS 4f
+C_wire_vsink VSINK VSS 4f
+C_wire_reference reference VSS 2f
+C_wire_shift_left shift_left VSS 2f
+C_wire_shift_right shift_right VSS 2f
+C_wire_running running VSS 4f
+C_wire_powered_down powered_down VSS 4f
 .ends bias

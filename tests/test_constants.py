@@ -4,7 +4,8 @@ import subprocess
 import pytest
 
 from arlet import MeasurementError
-from arlet.constants import NAMES, PATH, read_constants
+from arlet import constants
+from arlet.constants import NAMES, PATH, bench_constants, read_constants
 from conftest import CASES
 
 
@@ -76,3 +77,52 @@ def test_ngspice_reads_the_bench_file_as_we_do(tmp_path):
     assert set(printed) == set(NAMES)
     for name in NAMES:
         assert printed[name] == pytest.approx(ours[name], rel=1e-9), name
+
+
+def test_names_of_known_values():
+    named = bench_constants(CASES / "constants_known.spice")
+    assert named["R_ANT"] == 75
+    assert named["R_TX"] == 12.5
+    assert named["R_LOAD"] == 200
+    assert named["LOAD_CAPACITANCE"] == pytest.approx(35e-15, rel=1e-12)
+    assert named["CARRIER"] == 60e9
+    assert named["ANT_OFFSET"] == 100e6
+    assert named["IP3_SPACING"] == 50e6
+    assert named["ANTENNA_REFLECTION"] == 0.2
+    assert named["BAND"] == (55e9, 65e9)
+    assert named["BAND_POINTS"] == 5 and isinstance(named["BAND_POINTS"], int)
+    assert named["REFERENCE_CURRENT"] == pytest.approx(50e-6, rel=1e-12)
+
+
+def test_module_names_come_from_the_bench_file():
+    named = bench_constants()
+    for name, value in named.items():
+        assert getattr(constants, name) == value, name
+    assert constants.BAND[0] < constants.CARRIER < constants.BAND[1]
+    assert constants.CODES == 256
+
+
+def _known_with(tmp_path, old, new):
+    path = tmp_path / "constants.spice"
+    text = (CASES / "constants_known.spice").read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_fractional_band_points_fail(tmp_path):
+    path = _known_with(tmp_path, "band_points = 5", "band_points = 4.5")
+    with pytest.raises(MeasurementError, match="band_points is 4.5"):
+        bench_constants(path)
+
+
+def test_reversed_band_fails(tmp_path):
+    path = _known_with(tmp_path, "band_low = 55g", "band_low = 70g")
+    with pytest.raises(MeasurementError, match="outside the band"):
+        bench_constants(path)
+
+
+def test_carrier_outside_the_band_fails(tmp_path):
+    path = _known_with(tmp_path, "carrier = 60e9", "carrier = 28e9")
+    with pytest.raises(MeasurementError, match="outside the band"):
+        bench_constants(path)

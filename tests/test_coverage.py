@@ -16,6 +16,7 @@ def test_antennas_on_the_circle():
 
 
 def test_edge_rule():
-    assert verdict({"edge_lsb": 1}) == "met"
+    assert verdict({"edge_lsb": 2}) == "met"
+    assert verdict({"edge_lsb": 1}) == "missed"
     assert verdict({"edge_lsb": 0}) == "missed"
     assert verdict(None) == "no result"

@@ -4,7 +4,8 @@ import pytest
 from arlet.errors import MeasurementError
 from arlet.fit import (amplifier_parameters, bank_parameters, compression_amplitude,
                        model_card, tanh_compression_ratio, tanh_gain)
-from arlet.model import best_codes, tone_gains
+from arlet.constants import BAND, BAND_POINTS, R_ANT, R_LOAD
+from arlet.model import agreement, best_codes, edge_gains_db, tone_gains
 
 OMEGA = 2 * np.pi * 28e9
 
@@ -201,3 +202,53 @@ def test_best_codes_with_short_search_fails():
 def test_model_card():
     assert model_card("m", "arlet_amplifier", {"gm": 0.05, "r_in": 97.5}) == \
         ".model m arlet_amplifier gm=0.05 r_in=97.5"
+
+
+def load_voltage(gain_db):
+    """Load voltage for a transducer gain from a 1 V emf behind the antenna resistance."""
+    return np.sqrt(10 ** (np.asarray(gain_db) / 10) * 2 * R_LOAD / (8 * R_ANT))
+
+
+def band_sweep(low_db, high_db):
+    frequency = np.linspace(*BAND, BAND_POINTS)
+    gain = np.full(BAND_POINTS, 20.0)
+    gain[0], gain[-1] = low_db, high_db
+    return frequency, load_voltage(gain) * np.exp(1j * np.linspace(0, 3, BAND_POINTS))
+
+
+@pytest.mark.parametrize("low,high", [(5.0, 9.0), (9.0, 5.0)])
+def test_edge_gains_of_known_levels(low, high):
+    frequency, vout = band_sweep(low, high)
+    assert edge_gains_db(frequency, vout) == pytest.approx((low, high), abs=1e-9)
+    assert edge_gains_db(frequency[::-1], vout[::-1]) == pytest.approx((low, high), abs=1e-9)
+
+
+def test_edge_gains_without_an_edge_fail():
+    frequency, vout = band_sweep(5.0, 9.0)
+    with pytest.raises(MeasurementError, match=f"no {BAND[0] / 1e9:g} GHz point"):
+        edge_gains_db(frequency[1:], vout[1:])
+
+
+def test_agreement_of_known_figures():
+    model = {"gain": 11.2, "edges": (10.0, 12.0)}
+    transistors = {"gain": 11.0, "edges": (11.0, 9.0)}
+    low, high = (f"{edge / 1e9:g}" for edge in BAND)
+    figures = agreement(model, transistors, 42.2, 39.5)
+    assert figures["gain_error_db"] == pytest.approx(0.2)
+    assert figures[f"gain_model_{low}_db"] == 10.0
+    assert figures[f"gain_transistor_{low}_db"] == 11.0
+    assert figures[f"gain_error_{low}_db"] == pytest.approx(1.0)
+    assert figures[f"gain_error_{high}_db"] == pytest.approx(3.0)
+    assert (figures["iso_model_db"], figures["iso_transistor_db"]) == (42.2, 39.5)
+    assert figures["iso_error_db"] == pytest.approx(2.7)
+    swapped = agreement(transistors, model, 39.5, 42.2)
+    assert swapped["iso_model_db"] == 39.5
+    assert swapped["iso_error_db"] == pytest.approx(2.7)
+    assert swapped[f"gain_error_{high}_db"] == pytest.approx(3.0)
+
+
+def test_agreement_with_a_missing_figure_fails():
+    model = {"gain": 11.2, "edges": (10.0, float("nan"))}
+    transistors = {"gain": 11.0, "edges": (11.0, 9.0)}
+    with pytest.raises(MeasurementError, match="not finite"):
+        agreement(model, transistors, 42.2, 39.5)

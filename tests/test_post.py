@@ -23,32 +23,27 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def rx_ac_folder(tmp_path, deck_code, best=166, antenna_ohm=50.0):
-    codes = np.arange(256.0)
-    vrx_tx = np.full(256, 0.1 + 0j)
-    vrx_tx[best] = 0.001
-    write_table(tmp_path / "rx_ac_codes.txt",
-                [("frequency", np.full(256, 28e9)), ("codes", codes),
-                 ("ant_resistance", np.full(256, antenna_ohm)),
-                 ("vrx_ant", np.full(256, 1.0 + 0j)), ("vrx_tx", vrx_tx)])
+def rx_ac_folder(tmp_path, code=166, antenna_ohm=50.0, noise_code=None):
+    write_table(tmp_path / "rx_ac_isolation.txt",
+                [("frequency", [28e9]), ("codes", [float(code)]), ("ant_resistance", [antenna_ohm]),
+                 ("vrx_ant", [1.0 + 0j]), ("vrx_tx", [0.001 + 0j])])
     frequency = np.linspace(27e9, 29e9, 5)
     # 0.5 V over 10 mA is 50 ohm, except the first point, where Gamma is 0.1
     current = np.full(5, 0.01 + 0j)
     voltage = np.full(5, 0.5 + 0j)
     voltage[0] = 0.5 * 1.1 / 0.9
     write_table(tmp_path / "rx_ac_best.txt",
-                [("frequency", frequency), ("codes", np.full(5, float(deck_code))),
+                [("frequency", frequency), ("codes", np.full(5, float(code))),
                  ("v(ant)", voltage), ("iant", current), ("vout", np.full(5, 2.0 + 0j))])
     write_table(tmp_path / "rx_ac_noise.txt",
-                [("frequency", [28e9]), ("codes", [float(deck_code)]),
+                [("frequency", [28e9]), ("codes", [float(code if noise_code is None else noise_code)]),
                  ("inoise_spectrum", [1.0e-9]), ("onoise_spectrum", [3.0e-9])])
     return tmp_path
 
 
 def test_rx_ac_figures(tmp_path):
-    figures = post.rx_ac(rx_ac_folder(tmp_path, 166))
+    figures = post.rx_ac(rx_ac_folder(tmp_path))
     assert figures["code"] == 166
-    assert figures["edge_lsb"] == 5
     # 60 dB from the voltages and 3 dB for 50 against 25 ohm
     assert figures["iso_db"] == pytest.approx(60 + 10 * np.log10(2), abs=1e-3)
     # 2 V into 100 ohm from a 1 V source behind 50 ohm: 10 log(0.02 / 0.0025)
@@ -58,19 +53,19 @@ def test_rx_ac_figures(tmp_path):
 
 def test_rx_ac_isolation_takes_the_antenna_resistance(tmp_path):
     # a 100 ohm antenna has half the available power of 50 ohm for the same EMF
-    figures = post.rx_ac(rx_ac_folder(tmp_path, 166, antenna_ohm=100.0))
+    figures = post.rx_ac(rx_ac_folder(tmp_path, antenna_ohm=100.0))
     assert figures["iso_db"] == pytest.approx(60 + 10 * np.log10(4), abs=1e-3)
 
 
-def test_rx_ac_refuses_a_deck_at_another_code(tmp_path):
-    with pytest.raises(MeasurementError, match="isolates better"):
-        post.rx_ac(rx_ac_folder(tmp_path, 165))
+def test_rx_ac_refuses_runs_at_two_codes(tmp_path):
+    with pytest.raises(MeasurementError, match="not at one code"):
+        post.rx_ac(rx_ac_folder(tmp_path, noise_code=165))
 
 
 def test_rx_ac_refuses_a_short_table(tmp_path):
-    folder = rx_ac_folder(tmp_path, 166)
-    lines = (folder / "rx_ac_codes.txt").read_text().splitlines()
-    (folder / "rx_ac_codes.txt").write_text("\n".join(lines[:-1]) + "\n")
+    folder = rx_ac_folder(tmp_path)
+    lines = (folder / "rx_ac_best.txt").read_text().splitlines()
+    (folder / "rx_ac_best.txt").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(MeasurementError):
         post.rx_ac(folder)
 

@@ -3,7 +3,7 @@ import pytest
 from conftest import CASES
 
 from arlet.errors import MeasurementError
-from arlet.records import ant_tone_gain_db, antenna_impedance, bank_thresholds, outside_model
+from arlet.records import ant_tone_gain_db, antenna_impedance, balance_lines, bank_thresholds, outside_model
 
 
 def test_antenna_on_the_circle_as_the_deck_builds_it():
@@ -54,3 +54,15 @@ def test_ant_tone_gain_of_a_known_stage():
     out = 2.0 * ant + 0.01 * tx
     table = {"time": t, "v(outp)": out / 2, "v(outn)": -out / 2, "v(ant_source)": ant}
     assert ant_tone_gain_db(table) == pytest.approx(10 * np.log10(8.0), abs=1e-3)
+
+
+def test_balance_lines_give_the_difference_with_its_sign():
+    lines = balance_lines({"tt": {"iso_model_db": 37.1, "iso_transistor_db": 44.8},
+                           "ss_hot": {"iso_model_db": 40.0, "iso_transistor_db": 38.5}})
+    assert "- tt: 37.1 dB on the model, 44.8 dB on transistors, -7.7 dB apart." in lines
+    assert "- ss_hot: 40.0 dB on the model, 38.5 dB on transistors, +1.5 dB apart." in lines
+
+
+def test_balance_lines_need_both_isolations():
+    with pytest.raises(KeyError):
+        balance_lines({"tt": {"iso_model_db": 37.1}})

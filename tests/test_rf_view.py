@@ -50,3 +50,13 @@ def test_schematic_without_rf_switch_fails():
     with pytest.raises(rf_view.ViewError, match="holds no device with rfmode = 1"):
         rf_view.rf_view(".subckt bit A\nX1 A A 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n",
                         (CASES / "switch_extracted.spice").read_text(), "bit")
+
+
+def test_return_port_and_its_mim_are_kept():
+    extracted = (CASES / "switch_extracted.spice").read_text()
+    extracted = extracted.replace(".subckt bit RF GATE VSS\n", ".subckt bit RF GATE VSS VSS_RETURN\n")
+    extracted = extracted.replace("Cw0 RF VSS 1.5e-15\n", "Cw0 RF VSS 1.5e-15\nX5 source VSS_RETURN cap_cmim l=9u w=9u\n")
+    text = view(extracted)
+    assert ".subckt bit RF GATE VSS VSS_RETURN" in text
+    assert "X5 source VSS_RETURN cap_cmim l=9u w=9u" in text
+    assert sum(line.startswith("XSW") for line in text.splitlines()) == 1

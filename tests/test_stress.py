@@ -84,3 +84,33 @@ def test_highest_level_rejects_bad_sweeps():
         highest_level_dbm([1.0, 2.0], [1.7, 1.8], 1.6)
     with pytest.raises(MeasurementError, match="differ in shape"):
         highest_level_dbm([1.0, 2.0], [1.7], 1.6)
+
+
+def core_table(prefix):
+    """bank_stress columns with the core's nets under the given path."""
+    from arlet.spicedata import Table
+
+    columns = {f"v(b{bit})": np.zeros(4) for bit in range(8)}
+    columns["v(vdd12)"] = np.full(4, 1.2)
+    columns[f"{prefix}drain3)"] = np.array([0.9, 1.9, 0.9, -0.1])
+    columns[f"{prefix}gate3)"] = np.zeros(4)
+    columns[f"{prefix}source3)"] = np.full(4, 0.9)
+    return Table("bank_stress_tran.txt", columns)
+
+
+def test_core_waveforms_under_grounded_core():
+    from arlet.post import _core_waveforms
+
+    voltage = _core_waveforms(core_table("v(xdut.xcore.xcore."), slice(None))
+    device = [("XSW3", {"drain": "drain3", "gate": "gate3", "source": "source3", "body": "VSS"})]
+    peak, name, pair = worst_pair(pair_peaks(device, voltage))
+    assert (peak, name, pair) == (pytest.approx(1.9), "XSW3", ("gate", "drain"))
+    assert voltage["VSS"] == 0.0 and voltage["VDD12"][0] == pytest.approx(1.2)
+
+
+def test_core_waveforms_of_another_level_are_not_read():
+    from arlet.post import _core_waveforms
+
+    voltage = _core_waveforms(core_table("v(xdut.xcore."), slice(None))
+    with pytest.raises(MeasurementError, match="no waveform for net gate3"):
+        pair_peaks([("XSW3", {"drain": "drain3", "gate": "gate3", "source": "source3", "body": "VSS"})], voltage)

@@ -28,14 +28,30 @@ schematics. signoff's table calls those rows "met on the schematic" because
 the three other blocks are schematics, while each run's cells file opens with
 "balance_core, extracted by the project".
 
+Each bank of the core returns to ground through its own plane and via fields
+(pins VSS_C1 and VSS_C2), and the termination through its own bar and field
+(VSS_T). `make layout` estimates each return, and the top level carries it in
+series with its bank or the termination alone (`grounded_core` in
+`spice/arlet_rx.spice`), beside the strips and Lser.
+
+The benches that search the 256 codes (`rx_ac`, `rx_stab`, `rx_settle`,
+`rx_ip3` and `duplex`, in `arlet/receiver.py`) do it by composition. One run
+gives balance_network's admittance at BAL alone at every code, whose operating
+point converges directly, and one run of the rest of the receiver gives its
+response with BAL held at 0 V and at 1 V. `arlet/compose.py` joins them at BAL,
+which is exact to the simulator's precision because the network meets the rest
+only there. Each bench then runs the whole receiver at the chosen code and
+prints its figures from that run. `rx_ac` prints the composed isolation beside
+the whole receiver's, and the project's row `composed_isolation` holds them
+within 0.1 dB at every corner. In a mismatch sample the isolation is the
+composed figure of the sample's own runs, since the whole receiver's run draws
+every device afresh, and the bench says so.
+
 The model bench (`model`) fits `veriloga/arlet_rx.va` at each corner from
 block runs on transistors at that corner and compares its gain at 28 GHz with
 the receiver's at the model's best code. The row `model_gain` holds it to 1 dB.
 
-In `.ci/run` on a clean clone of commit 3d81be0 both configurations ended
-SIGNOFF PASS, and the datasheet's tables come from that run. The one open item
-is settling at a crossed corner outside the locked set (ff, 85 C, 2.375 V),
-where rx_settle finds no power-down operating point.
+CI_RESULT_PARAGRAPH
 
 Only SIGNOFF PASS is signed off. `signoff/pending` lists every item of the
 specification that is not met or not built, with its reason and best figure,
@@ -49,22 +65,28 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
 Both install the Python packages of `requirements.txt` first, and both build
-the drawn core and its extracted view before they simulate. The project needs
-the `signoff` sign-off tool, ngspice 45, Magic, KLayout's Python module and the
-IHP SG13G2 kit under `$PDK_ROOT`; `.ci/run` is the whole CI job. Only SIGNOFF
-PASS is signed off.
+the drawn core and its extracted view before they simulate. `make main` runs
+`rx_ac` at tt without mismatch samples, in about a minute. It prints the figures
+(`iso_db`, `gain_db`, `nf_db`, `s11_db`, `code`, `edge_lsb` and the composed
+isolation) and signoff's verdict on each row to the terminal, and leaves the
+run folder under `build/main/spec/rx_ac/tt`. The project needs the `signoff`
+sign-off tool, ngspice 45, Magic, KLayout's Python module and the IHP SG13G2
+kit under `$PDK_ROOT`; `.ci/run` is the whole CI job. Only SIGNOFF PASS is
+signed off.
 
 | target | what it makes |
 |---|---|
-| `make layout` | `build/layout/balance_core.gds` from `layout/balance_core.tcl`, and the strip and route inductance estimates |
+| `make layout` | `build/layout/balance_core.gds` from `layout/balance_core.tcl`, and the estimates of the strips, bit routes and ground returns |
 | `make extracted` | `build/extracted/balance_core_rf.spice`, the view of balance_core that signs off |
-| `make coverage` | `doc/records/coverage.rst`, rx_ac at eight antennas on the VSWR 1.3 circle (about an hour on 8 cores) |
+| `make touchstone` | `build/touchstone/arlet_rx_CORNER.s2p`, the receiver from ANT to the differential output, 1 to 100 GHz, at each corner's best code (Touchstone 2.0, 50 and 100 ohm references) |
+| `make coverage` | `doc/records/coverage.rst`, rx_ac at eight antennas on the VSWR 1.3 circle at three corners (about 5 minutes on 3 cores) |
 | `make crossed` | `doc/records/crossed_corners.rst`, each block's shortest benches at crossed corners |
-| `make bank-steps` | `doc/records/bank_steps.rst`, the banks' largest code step with the route inductance |
+| `make bank-steps` | `doc/records/bank_steps.rst`, the banks' largest code step with the ground returns and route inductance |
 | `make veriloga` | `build/veriloga/arlet_rx.osdi`, the receiver model compiled by OpenVAF for any x86-64 host |
 | `make record-vswr` | `doc/records/vswr.rst`, isolation for sixteen antennas on the VSWR 1.3 circle, all 256 codes on the model at every corner |
 | `make record-compression` | `doc/records/compression.rst`, RX gain against TX power from -10 to +15 dBm on the model, three powers on transistors at tt |
 | `make record-bank` | `doc/records/bank_large_signal.rst`, Z_BAL of the extracted core under a large TX drive at tt and ss_hot |
+| `make record-code-change` | `doc/records/code_change.rst`, each MSB toggled under the rated TX drive |
 
 ## Layout of the repository
 
@@ -82,39 +104,32 @@ PASS is signed off.
 ## CPU time
 
 CPU time of one run of each bench at tt with the extracted core (user plus
-system, ngspice and post script together), measured with `/usr/bin/time` on
-`signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` while other runs
-shared the machine. The same rx_stab run took 168 to 446 s under different
-loads, so the figures are rough.
+system, ngspice and Python together), measured with `/usr/bin/time` on
+`signoff sim signoff/arlet.toml BENCH --corner tt --samples 0 -j 1`, five
+benches side by side, before the composed search (commit ef5a38a, its
+extracted core) and after it (the extracted core with its ground returns).
+Other runs shared the machine both times, so the figures are rough.
 
-| bench | configuration | CPU (s) | runs in one CI sign-off |
+| bench | before (s) | after (s) | runs in one CI sign-off |
 |---|---|---|---|
-| rx_ac | arlet | 333 to 514 | 14 (four corners, ten mismatch samples) |
-| duplex | arlet | 656 | 1 |
-| rx_settle | arlet | 592 | 4 |
-| rx_stab | arlet | 187 to 446 | 4 |
-| bank_stress | balance_core | 306 | 4 |
-| rx_ip3 | arlet | 70 | 4 |
-| model | arlet | 61 | 4, and twice more for the planted mirror fault |
-| rx_dc | arlet | 24 | 8 (two temperatures) |
-| rx_pd | arlet | 19 | 8 (with the planted fault's rerun) |
-| rx_power | arlet | 14 | 2 (with the planted fault's rerun) |
-| bias_loop | arlet | 13 | 4 |
+| rx_ac | 314 | 35 | 14 (four corners, ten mismatch samples) |
+| rx_stab | 363 | 67 | 4 |
+| duplex | 584 | 403 | 1 |
+| rx_settle | 472 | 680 | 4 |
+| rx_ip3 | 56 | 97 | 4 |
 
-Drawing the core and building its extracted view (`make extracted`) takes 6 s,
-and compiling the model 1 s. Most of the time of `rx_ac`, `rx_stab`,
-`rx_settle` and `duplex` goes into gmin stepping, because direct Newton does not
-converge on the bias cell's operating point. `doc/failures.rst` gives the cause
-as far as we traced it. `.ci/run` on a clean clone of commit 3d81be0 took
-1909 s (32 minutes) of wall time and 11 057 s of user CPU, with both
-configurations signing off side by side on 8 cores while a record's transistor
-transients ran beside it for its first 25 minutes. On commit 0448620, which
-moved more bench constants into one file, it took 1736 s (29 minutes) and
-10 529 s of user CPU with nothing else running, and every figure of both
-configurations and of the model bench equalled that of 3d81be0. Earlier runs of
-this flow took 1593 to 2338 s, so the 30-minute aim is met only in some runs.
+The search now costs about 20 s of each bench: 256 operating points of the
+balance network alone, which converge directly, and three AC runs of the rest
+of the receiver, whose operating point still takes gmin stepping
+(`doc/failures.rst`). `rx_settle` and `rx_ip3` now run at the searched code
+(115 at tt) rather than at code 135, and their transients cost more there. A
+30 ns trial of rx_settle's transient at code 115 took 194 s with the extracted
+core and 147 s with the core's schematic, so the extraction's capacitance costs
+about a third of the transient's time.
 
-The IIP3 figures moved by up to 0.16 dB (at ss_hot) between those runs when only
-the order of the bench's source lines changed. The third-order products sit
-about 60 dB under the tones, where the transient's numerical error shows, so we
-read IIP3 to about 0.2 dB.
+CI_TIME_PARAGRAPH
+
+The IIP3 figures moved by up to 0.16 dB (at ss_hot) between earlier runs when
+only the order of the bench's source lines changed. The third-order products
+sit about 60 dB under the tones, where the transient's numerical error shows,
+so we read IIP3 to about 0.2 dB.
