@@ -389,8 +389,13 @@ are E1 to E11. "Extracted" again means the project's extracted view.
    * - E6
      - Records quote behaviour above the TX rating.
      - minor
-     - E6_FIX
-     - E6_COVER
+     - The compression and bank records read each corner's TX rating from a
+       bank_stress run at that corner (``tx_max_dbm``) and mark every point
+       above it as over the rating. A missing run or figure fails the record.
+     - ``tests/test_ratings.py`` marks the +12.5 and +15 dBm points of a short
+       case at tt and ff_cold. The long records have not been made again since
+       the ground returns. bank_stress in the sign-off run gives the ratings
+       (datasheet, TX power rating).
    * - E7
      - A code change under TX was never run.
      - minor

@@ -293,3 +293,16 @@ figures, left 6.4 dB, so the returns are not the main cause. The difference is
 about 0.12 of a C1 LSB in r, so the model's balance agrees to about a tenth of
 an LSB, which is where isolation near 40 dB is decided. The cause is open, and
 the records that rest on the model's balance network say so.
+
+A code change under drive outlasts signoff's time-out
+-----------------------------------------------------
+
+The first code-change runs under the rated TX drive (``benches/code_change.sp``,
+schematic) toggled an MSB with windows of 300 and 400 ns, and signoff stopped
+three of four at its 30-minute limit. A driven transient of the core at 28 GHz
+steps costs about 2.7 CPU seconds a nanosecond, with about three Newton
+iterations a step and a quarter of the steps rejected, so the whole 4.7 us
+turn-off of an MSB would take about four hours a run. The bench now has
+``minutes = 60`` and windows of 250 ns, which hold the gate's swing and the
+charging of the bottom MIMs but not the off-level rail's recovery, and the
+record says so.

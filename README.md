@@ -110,13 +110,24 @@ benches side by side, before the composed search (commit ef5a38a, its
 extracted core) and after it (the extracted core with its ground returns).
 Other runs shared the machine both times, so the figures are rough.
 
-| bench | before (s) | after (s) | runs in one CI sign-off |
-|---|---|---|---|
-| rx_ac | 314 | 35 | 14 (four corners, ten mismatch samples) |
-| rx_stab | 363 | 67 | 4 |
-| duplex | 584 | 403 | 1 |
-| rx_settle | 472 | 680 | 4 |
-| rx_ip3 | 56 | 97 | 4 |
+| bench | configuration | before (s) | after (s) | runs in one CI sign-off |
+|---|---|---|---|---|
+| rx_ac | arlet | 314 | 35 | 14 (four corners, ten mismatch samples) |
+| rx_stab | arlet | 363 | 67 | 4 |
+| duplex | arlet | 584 | 403 | 1 |
+| rx_settle | arlet | 472 | 680 | 4 |
+| rx_ip3 | arlet | 56 | 97 | 4 |
+| bank_stress | balance_core | 306 | 249 | 4 |
+| model | arlet | 61 | 83 | 4, and once more for the planted mirror fault |
+| rx_dc | arlet | 24 | 29 | 8 (two temperatures) |
+| rx_pd | arlet | 19 | 19 | 8 (with the planted fault's rerun) |
+| rx_power | arlet | 14 | 12 | 2 (with the planted fault's rerun) |
+| bias_loop | arlet | 13 | 13 | 4 |
+
+The "before" figures of the first five come from runs of commit ef5a38a made
+beside each other for this table, and those of the others from the README of
+that commit, measured the same way. bank_stress now sweeps three drive levels
+instead of five.
 
 The search now costs about 20 s of each bench: 256 operating points of the
 balance network alone, which converge directly, and three AC runs of the rest
