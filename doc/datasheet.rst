@@ -98,14 +98,25 @@ Operating conditions
      - The series switch opens the pin, so the receiver draws nothing from the
        reference. The generator then rests at its compliance limit.
    * - Output common-mode level
-     - OUT_CM_TEXT The mixer input must accept it DC coupled.
+     - 1.68 to 1.79 V on OUTP and OUTN with VDD at 2.625 V, from -20 C to 85 C
+       at every corner (rx_dc's out_cm_v in the sign-off run named under
+       Performance). The mixer input must accept it DC coupled.
    * - TX power rating
      - +10 dBm at TX. The limiting pair is the drain to body of the C1 MSB's
        switch (XSW3) at the 50 ohm code, which reaches the kit's 1.6 V at
-       TX_MAX_TEXT dBm (``bank_stress``, extracted core alone, in the sign-off
-       run named under Performance).
+       +12.4, +13.1, +13.0 and +12.3 dBm at tt, ss_cold, ss_hot and ff_cold
+       (``bank_stress``, extracted core alone, in the sign-off run named under
+       Performance).
    * - Code change under TX
-     - CODE_CHANGE_TEXT
+     - With TX at its rated +10 dBm, no bank device passed 1.6 V during a code
+       change in the runs that finished: at tt the C1 MSB turning on peaks at
+       1.413 V and turning off at 1.342 V on the extracted core
+       (``doc/records/code_change.rst``), and at ff_cold on the schematic at
+       1.500 and 1.412 V. A bit that turns on
+       settles in 0.22 us, and one that turns off takes about 4.7 us, while its
+       bottom MIMs draw the off-level rail down to 0.59 V (``code_change``
+       without drive at tt, extracted, commit ef5a38a). The C2 MSB and the
+       ff_cold corner under drive have no extracted result yet.
    * - Power-down voltage criterion
      - In power-down every HBT base is held at a low impedance and no device
        conducts, so the open-base Vce limit does not apply. The criterion is the
@@ -130,7 +141,7 @@ Power-down current runs at 85 C and the HBT Vce row at 2.625 V at -20 C and
 .. include:: datasheet_results.rst
 
 The rows marked stretch are printed and gate nothing. isolation_wideband is
-missed: one code holds at least 17.4 dB from 26 to 30 GHz on the model, where the
+missed: one code holds at least 17.9 dB from 26 to 30 GHz on the model, where the
 stretch row asks for 20 dB.
 
 Power-down
@@ -138,12 +149,13 @@ Power-down
 
 In the sign-off run named under Performance (rx_dc, 2.625 V, -20 C and 85 C at
 each corner, schematic with the extracted core) the largest collector-base
-voltage of any HBT in power-down is VBC_PD_TEXT V, against vbc_max of 5.1 V, and
-the least voltage on any HBT terminal is NODE_PD_TEXT. The cascode emitters were pulled 0.3 V below
+voltage of any HBT in power-down is 2.63 V, against vbc_max of 5.1 V, and
+the least voltage on any HBT terminal is -6.1 uV. The cascode emitters were pulled 0.3 V below
 VSS before the 100 and 400 kohm returns went in (``doc/failures.rst``). The receiver draws
 at most 1.8 uA at 85 C with the reference current applied (powerdown_current).
 After release, while VCAS still lags CT, the largest cascode Vce is 1.39 to
-CASCODE_TEXT V (rx_settle's record cascode_vce_release_max_v in the same run).
+1.39 to
+1.44 V (rx_settle's record cascode_vce_release_max_v in the same run).
 
 Model
 -----
@@ -246,7 +258,9 @@ made it.
    * - ``code_change.rst``
      - ``make record-code-change``
      - extracted core with its returns
-     - CODE_CHANGE_RECORD_TEXT
+     - at tt the C1 MSB peaks at 1.413 V turning on and 1.342 V turning off
+       under the rated drive; the C2 MSB at tt and both at ff_cold passed the
+       bench's 60-minute limit and have no result
    * - ``crossed_corners.rst``
      - ``make crossed``
      - transistors, extracted core
@@ -257,11 +271,11 @@ made it.
 Plots
 -----
 
-Drawn by ``doc/plots.py``. The isolation map (the composed search) and the
-settling plot come from the tt run folders of the sign-off run named under
-Performance, the gain and noise plot from the model bench's tt run of commit
-3d81be0, the VSWR and compression plots from the runs of ``make record-vswr``
-and ``make record-compression`` before the ground returns, and the layout from
+Drawn by ``doc/plots.py``. The isolation map (the composed search), the
+settling plot and the gain and noise plot (the model bench's transistor runs)
+come from the tt run folders of the sign-off run named under Performance, the
+VSWR and compression plots from the runs of ``make record-vswr`` and
+``make record-compression`` before the ground returns, and the layout from
 ``doc/layout_plot.py``.
 
 .. image:: isolation_map.png
@@ -289,8 +303,8 @@ Not covered
 - The operating point takes gmin stepping at every corner
   (``doc/failures.rst``).
 - Settling at ff, 85 C and 2.375 V, outside the locked corners, has no figure.
-- The TX rating of +10 dBm leaves 0.16 to 0.23 V of margin on the bank's
+- The TX rating of +10 dBm leaves 0.17 to 0.24 V of margin on the bank's
   switches. The +15 dBm of the reference thesis "Ka-band Full Duplex System with
   Electrical Balance Duplexer" (Section 3.2) is not reached.
-- Isolation at 26 to 30 GHz with one code is 17.4 to 18.1 dB on the model, under
+- Isolation at 26 to 30 GHz with one code is 17.9 to 18.6 dB on the model, under
   the 20 dB stretch row.

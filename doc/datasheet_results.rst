@@ -1,6 +1,6 @@
 .. Written by doc/datasheet_table.py from build/signoff of the run named below.
 
-Figures from the sign-off run of commit 3d81be0 (.ci/run on a clean clone). A cell holds the worst value at that corner.
+Figures from the sign-off run of commit d5d4fc9 (.ci/run on a clean clone). A cell holds the worst value at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -15,51 +15,51 @@ Figures from the sign-off run of commit 3d81be0 (.ci/run on a clean clone). A ce
    * - gain
      - at least 7 dB
      - transistors, extracted core
-     - 11.15
-     - 10.31
-     - 9.398
-     - 12.43
+     - 11
+     - 10.52
+     - 9.612
+     - 12.67
    * - noise_figure
      - at most 9 dB
      - transistors, extracted core
-     - 6.178
-     - 6.268
-     - 7.603
-     - 5.22
+     - 6.295
+     - 6.092
+     - 7.399
+     - 5.058
    * - ant_return_loss
      - at most -8 dB
      - transistors, extracted core
-     - -19.29
-     - -17.4
-     - -17.56
-     - -24.74
+     - -19.49
+     - -16.98
+     - -17.27
+     - -24.5
    * - isolation
      - at least 25 dB
      - transistors, extracted core
-     - 39.54
-     - 29.25
-     - 30.62
-     - 31.29
+     - 34.7
+     - 35.54
+     - 34.87
+     - 33.07
    * - isolation_mismatch
      - at least 25 dB
      - transistors, extracted core
-     - 39.03
+     - 33.84
      -
      -
      -
    * - settling
      - at most 50 ns
      - transistors, extracted core
-     - 7.939
-     - 10.33
-     - 9.82
-     - 6.676
+     - 7.948
+     - 10.34
+     - 9.849
+     - 6.734
    * - powerdown_current
      - at most 10 uA
      - transistors, extracted core
      - 1.219
-     - 0.9176
-     - 0.9176
+     - 0.9177
+     - 0.9177
      - 1.805
    * - active_power
      - at most 60 mW
@@ -80,61 +80,68 @@ Figures from the sign-off run of commit 3d81be0 (.ci/run on a clean clone). A ce
      - transistors, extracted core
      - 2.181
      - 2.138
-     - 2.023
-     - 2.425
+     - 2.022
+     - 2.427
    * - bias_stability
      - at least 45 deg
      - transistors, extracted core
-     - 65.19
-     - 68.66
-     - 69.69
-     - 63.43
+     - 65.13
+     - 68.6
+     - 69.63
+     - 63.35
    * - transient_gain
      - at least 7 dB
      - transistors, extracted core
-     - 12.15
-     - 11.62
-     - 10.48
-     - 13.5
+     - 11.13
+     - 10.65
+     - 9.744
+     - 12.78
    * - full_duplex
      - at least 25 dB
      - transistors, extracted core
-     - 39.25
+     - 34.96
      -
      -
      -
    * - model_gain
      - at most 1 dB
      - model against transistors, extracted core
-     - 0.00967
-     - 0.009983
-     - 0.006983
-     - 0.005015
+     - 0.0345
+     - 0.05705
+     - 0.04437
+     - 0.008135
    * - core_area (stretch)
      - printed
      - drawn core layout
-     - 23653
+     - 24206
      -
      -
      -
    * - isolation_wideband (stretch)
      - at least 20 dB
      - model fitted on the extracted core
-     - 18
-     - 17.45
-     - 17.98
-     - 18.1
+     - 17.87
+     - 17.86
+     - 18.53
+     - 18.59
    * - iip3 (stretch)
      - at least -12 dBm
      - transistors, extracted core
-     - 0.2269
-     - 0.5646
-     - 0.6887
-     - -0.7207
+     - 1.14
+     - 1.498
+     - 2.074
+     - -0.08158
+   * - composed_isolation
+     - at most 0.1 dB
+     - transistors, extracted core
+     - 3.455e-07
+     - 3.349e-07
+     - 2.655e-08
+     - 1.795e-07
    * - bank_stress
      - at most 1.6 V
      - extracted core alone
-     - 1.416
-     - 1.373
-     - 1.377
-     - 1.439
+     - 1.41
+     - 1.357
+     - 1.362
+     - 1.426

@@ -373,9 +373,11 @@ are E1 to E11. "Extracted" again means the project's extracted view.
      - The model bench prints, as records, the model's isolation at its own
        best code against the transistors' at that code, and the gain at 26 and
        30 GHz against the transistors'.
-     - ``model`` (tt, extracted, before the last refinement of the returns):
-       37.1 dB on the model against 44.8 dB on transistors, and gain errors of
-       0.56 dB at 26 GHz and 0.55 dB at 30 GHz. The model carries no ground
+     - ``model`` in the sign-off run of commit d5d4fc9 (extracted): at the
+       model's own code the model reads 31.1, 39.8, 38.1 and 34.2 dB of
+       isolation at tt, ss_cold, ss_hot and ff_cold, the transistors 34.7,
+       32.5, 34.9 and 32.6 dB, and the gain errors are 0.42 to 0.66 dB at 26
+       and 30 GHz. The model carries no ground
        return, and carrying one in a trial removed only 1.3 dB of the error,
        so the cause is open (``doc/failures.rst``). The records that rest on
        the model's balance network say so.
@@ -399,8 +401,18 @@ are E1 to E11. "Extracted" again means the project's extracted view.
    * - E7
      - A code change under TX was never run.
      - minor
-     - E7_FIX
-     - E7_COVER
+     - ``benches/code_change.sp`` drives BAL at the rated power (+7 dBm
+       available, +10 dBm at TX) from the 50 ohm code, toggles one MSB and
+       back with trapezoidal integration, and prints the largest voltage of
+       every pair of each bit's nets. No pair reached 1.6 V in the runs that
+       finished, so the circuit was not changed.
+     - ``doc/records/code_change.rst`` (``make record-code-change``, extracted):
+       at tt the C1 MSB turning on peaks at 1.413 V (XSW3 drain to body) and
+       settles in 0.223 us, and turning off peaks at 1.342 V. A schematic run at
+       ff_cold read 1.500 V on and 1.412 V off for the C1 MSB. The C2 MSB at tt
+       and both MSBs at ff_cold on the extraction passed the bench's 60-minute
+       limit and have no result, and the turn-off time under drive is not
+       reached in the 250 ns window. Both stay open in ``signoff/pending``.
    * - E8
      - Figures not tied to the commit they describe, the output common mode
        from a hand run, no wire loads on bias.
@@ -416,7 +428,9 @@ are E1 to E11. "Extracted" again means the project's extracted view.
      - The CPU budget credited the composed search with savings it cannot make.
      - minor
      - The budget was restated, with ``rx_settle`` the longest job.
-     - The README's CPU table, before and after, and the CI run's wall time.
+     - The README's CPU table, before and after, and the CI run's wall time:
+       18 minutes 39 s on 8 cores for commit d5d4fc9, 87 CPU minutes, with
+       rx_settle's four runs the last to end.
    * - E10
      - Subtracting route estimates from the lumped degeneration errs the
        unsafe way.

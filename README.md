@@ -51,7 +51,13 @@ The model bench (`model`) fits `veriloga/arlet_rx.va` at each corner from
 block runs on transistors at that corner and compares its gain at 28 GHz with
 the receiver's at the model's best code. The row `model_gain` holds it to 1 dB.
 
-CI_RESULT_PARAGRAPH
+In `.ci/run` on a clean clone of commit d5d4fc9 both configurations ended
+SIGNOFF PASS, and the datasheet's tables come from that run. On the extracted
+core with its returns, isolation is 33.1 to 35.5 dB at the four corners and at
+least 33.8 dB in the ten mismatch samples, gain 9.6 to 12.7 dB and the noise
+figure at most 7.4 dB. `signoff/pending` names what is still open: settling
+at a crossed corner outside the locked set, the code-change runs under TX that
+passed their time limit, and the LNA and buffer, which are not drawn yet.
 
 Only SIGNOFF PASS is signed off. `signoff/pending` lists every item of the
 specification that is not met or not built, with its reason and best figure,
@@ -138,7 +144,12 @@ of the receiver, whose operating point still takes gmin stepping
 core and 147 s with the core's schematic, so the extraction's capacitance costs
 about a third of the transient's time.
 
-CI_TIME_PARAGRAPH
+`.ci/run` on a clean clone of commit d5d4fc9 took 18 minutes 39 s of wall time
+and 87 minutes of user CPU on 8 cores, with nothing else running, against 24 to
+39 minutes before the composed search. The four rx_settle runs start about two
+minutes in, after the install, the build and the unit tests, and are the last
+to end, at about 17 minutes, because they share the cores with every other
+bench. The planted faults take the last two minutes.
 
 The IIP3 figures moved by up to 0.16 dB (at ss_hot) between earlier runs when
 only the order of the bench's source lines changed. The third-order products
