@@ -84,7 +84,7 @@ signed off.
 |---|---|
 | `make layout` | `build/layout/balance_core.gds` from `layout/balance_core.tcl`, and the estimates of the strips, bit routes and ground returns |
 | `make extracted` | `build/extracted/balance_core_rf.spice`, the view of balance_core that signs off |
-| `make touchstone` | `build/touchstone/arlet_rx_CORNER.s2p`, the receiver from ANT to the differential output, 1 to 100 GHz, at each corner's best code (Touchstone 2.0, 50 and 100 ohm references) |
+| `make touchstone` | `build/touchstone/arlet_rx_CORNER.s2p`, the receiver from ANT to the differential output, 1 to 100 GHz, at each corner's best code (Touchstone 2.0, 50 and 100 ohm references, about 4 minutes) |
 | `make coverage` | `doc/records/coverage.rst`, rx_ac at eight antennas on the VSWR 1.3 circle at three corners (about 5 minutes on 3 cores) |
 | `make crossed` | `doc/records/crossed_corners.rst`, each block's shortest benches at crossed corners |
 | `make bank-steps` | `doc/records/bank_steps.rst`, the banks' largest code step with the ground returns and route inductance |
@@ -98,13 +98,13 @@ signed off.
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: `balance_core`, `lna`, `bias`, `buffer`, the lumped `passives`, the top level `arlet_rx` with the balance network's strips and Lser, and `arlet_rx_model`, the receiver around the Verilog-A model |
+| `spice/` | one hand-written subcircuit a block: `balance_core`, `lna`, `bias`, `buffer`, the lumped `passives`, the top level `arlet_rx` with the balance network's strips, Lser and ground returns, and `arlet_rx_model`, the receiver around the Verilog-A model |
 | `veriloga/` | `arlet_rx.va`, the receive path as equations: hybrid, balance network by code, and the LNA with its buffer as a transconductor |
 | `layout/` | `balance_core.tcl`, the Magic script of the drawn core, the GDS fix-up of its resistor layers, and `rf_view.py`, which writes the extracted view that signs off |
-| `benches/` | ngspice decks, one a sign-off bench, with what they share (`constants.spice` for the terminations, carrier and reference current, `sources.spice`, `controls.spice` for the supplies, reference generator, power-down and code), `core_bank.sp`, `code_change.sp` and `bank_large_signal.sp` for the banks alone, the model bench's decks `model_*.sp`, and `crossed/`, configurations with corners outside the locked set |
-| `arlet/` | measurement code: tables, S-parameters, isolation, noise figure, best code, envelope, tones, Tian loop gain, terminal-pair stress, bank steps, the model's fit and bench, and the records |
+| `benches/` | ngspice decks, with what they share (`constants.spice` for the terminations, carrier and reference current, `sources.spice`, `controls.spice` for the supplies, reference generator, power-down and code, `ports.spice` for the S-parameter ports), the composed search's decks `search_core.sp`, `search_rest.sp` and `search_stab.sp`, the whole receiver at one code (`rx_ac.sp`, `rx_stab.sp`, `rx_settle.sp`, `rx_ip3.sp`, `duplex.sp`), `core_bank.sp`, `code_change.sp`, `bank_stress.sp` and `bank_large_signal.sp` for the banks alone, the model bench's decks `model_*.sp`, and `crossed/`, configurations with corners outside the locked set |
+| `arlet/` | measurement code: tables, S-parameters, isolation, noise figure, best code, the composition at BAL (`compose.py`) and the command benches built on it (`receiver.py`), envelope, tones, Tian loop gain, terminal-pair stress, bank steps, the code change under TX, the model's fit and bench, the Touchstone files, the one runner of `signoff sim` (`decks.py`), and the records |
 | `tests/` | unit tests; `tests/cases/` holds the inputs written here and `tests/faults/` the planted faults |
-| `signoff/` | the two configurations, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits (with the lna and buffer corners for their coming configurations) and the pending list |
 | `doc/` | datasheet, design review table, design failures, records, plots and the scripts that draw the plots and the datasheet's tables |
 
 ## CPU time
