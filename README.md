@@ -146,7 +146,9 @@ about a third of the transient's time.
 
 `.ci/run` on a clean clone of commit d5d4fc9 took 18 minutes 39 s of wall time
 and 87 minutes of user CPU on 8 cores, with nothing else running, against 24 to
-39 minutes before the composed search. The four rx_settle runs start about two
+39 minutes before the composed search. On commit 376e126, which changed only
+documents, it took 17 minutes 52 s, and every row's figure equalled the
+d5d4fc9 run's. The four rx_settle runs start about two
 minutes in, after the install, the build and the unit tests, and are the last
 to end, at about 17 minutes, because they share the cores with every other
 bench. The planted faults take the last two minutes.
