@@ -16,9 +16,9 @@ import numpy as np
 
 from arlet.codes import bank_values
 from arlet.decks import config_corners, signoff_command, signoff_sim
+from arlet.constants import CARRIER, TX_TO_BAL_DB
 from arlet.errors import MeasurementError
-from arlet.constants import CARRIER
-from arlet.post import R_BAL, TX_TO_BAL_DB
+from arlet.post import R_BAL
 from arlet.rf import available_power, reflection
 from arlet.spicedata import read_table
 from arlet.tones import tone_phasors

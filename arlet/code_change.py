@@ -21,11 +21,11 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from arlet.codes import bank_values
-from arlet.constants import CARRIER
+from arlet.constants import CARRIER, TX_TO_BAL_DB
 from arlet.decks import (ROOT, SIGNOFF_LOG, config_corners, run_figures, signoff_command,
                          signoff_sim, signoff_summary, sim_folder)
 from arlet.errors import MeasurementError
-from arlet.post import CORE_SCHEMATIC, PAIR_LIMIT_V, TX_RATING_DBM, TX_TO_BAL_DB
+from arlet.post import CORE_SCHEMATIC, PAIR_LIMIT_V, TX_RATING_DBM
 from arlet.spicedata import read_table
 from arlet.stress import PAIRS, mos_devices, worst_pair
 

@@ -11,7 +11,7 @@ from arlet.errors import MeasurementError
 
 PATH = Path(__file__).resolve().parent.parent / "benches" / "constants.spice"
 NAMES = ("r_antenna", "r_tx", "r_load", "load_capacitance", "carrier", "reference_current",
-         "antenna_reflection", "ant_offset", "ip3_spacing", "band_low", "band_high", "band_points")
+         "antenna_reflection", "ant_offset", "ip3_spacing", "band_low", "band_high", "band_points", "tx_to_bal")
 
 _SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -81,6 +81,7 @@ def bench_constants(path=PATH):
         "BAND": (values["band_low"], values["band_high"]),
         "BAND_POINTS": int(points),
         "REFERENCE_CURRENT": values["reference_current"],
+        "TX_TO_BAL_DB": values["tx_to_bal"],
     }
 
 
@@ -96,6 +97,7 @@ ANTENNA_REFLECTION = _BENCH["ANTENNA_REFLECTION"]
 BAND = _BENCH["BAND"]
 BAND_POINTS = _BENCH["BAND_POINTS"]
 REFERENCE_CURRENT = _BENCH["REFERENCE_CURRENT"]
+TX_TO_BAL_DB = _BENCH["TX_TO_BAL_DB"]
 
 # the balance code is the byte B[7:0]
 CODES = 256

@@ -11,7 +11,7 @@ import numpy as np
 
 from arlet.banks import largest_step_lsb
 from arlet.codes import best_code
-from arlet.constants import CARRIER, CODES, IP3_SPACING, R_ANT, R_LOAD, R_TX
+from arlet.constants import CARRIER, CODES, IP3_SPACING, R_ANT, R_LOAD, R_TX, TX_TO_BAL_DB
 from arlet.envelope import final_level, peak_envelope, settling_time, sustained_oscillation
 from arlet.errors import MeasurementError
 from arlet.loop import loop_gain, phase_margin_deg, unity_gain_frequency
@@ -30,7 +30,6 @@ R_BAL = R_ANT
 # few percent of their current.
 CT_ONSET_V = 0.1
 CT_SETTLED_S = 10e-9
-TX_TO_BAL_DB = 3.0
 TX_RATING_DBM = 10.0
 PAIR_LIMIT_V = 1.6
 CORE_SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),

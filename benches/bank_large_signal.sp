@@ -3,8 +3,8 @@ arlet-duplex bank_large_signal: impedance into BAL of the balance network, small
 * run without them fails.
 * BAL mirrors ANT, so its drive comes from r_antenna
 .include benches/constants.spice
-* the hybrid gives BAL 3 dB less than the TX port
-.param bal_dbm={tx_dbm - 3}
+* BAL has tx_to_bal less available than the TX port
+.param bal_dbm={tx_dbm - tx_to_bal}
 .param amplitude={sqrt(8*r_antenna*1e-3*10^(bal_dbm/10))}
 .csparam run_code={code}
 .csparam run_tx_dbm={tx_dbm}

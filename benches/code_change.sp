@@ -7,8 +7,8 @@ arlet-duplex code_change: one MSB toggled and back under a TX drive at BAL
 * An off bit's drain and source charge through rhigh from the off_level rail,
 * whose 260 kohm source recovers slowly after it has filled the bottom MIMs.
 .include benches/constants.spice
-* the hybrid gives BAL 3 dB less than the TX port
-.param bal_dbm = {tx_dbm - 3}
+* BAL has tx_to_bal less available than the TX port
+.param bal_dbm = {tx_dbm - tx_to_bal}
 .param amplitude = {sqrt(8*r_antenna*1e-3*10^(bal_dbm/10))}
 .param toggle_time = 2n
 .csparam toggle_bit = {toggle_bit}

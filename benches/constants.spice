@@ -11,6 +11,8 @@
 .param band_low = 26e9
 .param band_high = 30e9
 .param band_points = 9
+* the hybrid splits the PA's power between ANT and BAL
+.param tx_to_bal = 3
 
 * for the control sections
 .csparam r_antenna = {r_antenna}

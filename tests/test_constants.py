@@ -92,6 +92,7 @@ def test_names_of_known_values():
     assert named["BAND"] == (55e9, 65e9)
     assert named["BAND_POINTS"] == 5 and isinstance(named["BAND_POINTS"], int)
     assert named["REFERENCE_CURRENT"] == pytest.approx(50e-6, rel=1e-12)
+    assert named["TX_TO_BAL_DB"] == 6
 
 
 def test_module_names_come_from_the_bench_file():

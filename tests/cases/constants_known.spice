@@ -14,3 +14,4 @@
 .param band_low = 55g
 .param band_high = 65g
 .param band_points = 5
+.param tx_to_bal = 6
