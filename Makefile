@@ -21,12 +21,17 @@ check:
 main: deps extracted
 	signoff sim signoff/arlet.toml rx_ac --corner tt --samples 0 --out build/main
 
-# the balance network's GDS from Magic, with the resistor layers that Magic leaves out
+# each drawn block's GDS from Magic, with the resistor layers that Magic leaves out; the
+# npn13G2 cell comes from the kit's KLayout PCell, which Magic reads read-only
+DRAWN := balance_core lna buffer
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/balance_core_magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balance_core.tcl < /dev/null
-	$(PYTHON) layout/resistor_layers.py build/layout/balance_core_magic.gds build/layout/balance_core.gds
+	$(PYTHON) layout/npn13g2.py build/layout 4
+	for cell in $(DRAWN); do \
+		rm -f build/layout/$${cell}_magic.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null || exit 1; \
+		$(PYTHON) layout/resistor_layers.py build/layout/$${cell}_magic.gds build/layout/$$cell.gds || exit 1; \
+	done
 
 # the receiver model for ngspice; generic code, so that it runs on any host
 veriloga: build/veriloga/arlet_rx.osdi
@@ -35,10 +40,15 @@ build/veriloga/arlet_rx.osdi: veriloga/arlet_rx.va
 	mkdir -p build/veriloga
 	openvaf --target_cpu generic veriloga/arlet_rx.va -o $@
 
-# balance_core as it signs off: Magic's extraction with each RF switch as one device
+# the drawn blocks as they sign off: Magic's extraction with each RF switch as one device,
+# and each HBT with its self-heating switch
 extracted: layout
 	signoff extract signoff/balance_core.toml balance_core -D view= --to build/extracted/magic
 	$(PYTHON) layout/rf_view.py spice/balance_core.spice build/extracted/magic/balance_core.spice build/extracted/balance_core_rf.spice
+	for cell in lna buffer; do \
+		signoff extract signoff/$$cell.toml $$cell -D view= --to build/extracted/magic || exit 1; \
+		$(PYTHON) layout/hbt_view.py spice/$$cell.spice build/extracted/magic/$$cell.spice build/extracted/$${cell}_hbt.spice || exit 1; \
+	done
 
 # the receiver's two-port from ANT to the differential output at each corner's best code
 touchstone: deps extracted

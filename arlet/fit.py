@@ -54,6 +54,9 @@ def bank_parameters(banks, bits, y_on, y_off, omega):
 def amplifier_parameters(omega, y_in, gain, z_total, y_load, output_noise):
     """Shunt input and output admittances, transconductance and input noise.
 
+    The output shunt is r_out in series with l_out, in parallel with c_out, and
+    takes the capacitance or the inductance that the sign of its susceptance asks.
+
     y_in is the differential input admittance, gain the differential output
     voltage per volt at the input with the load on, z_total the impedance of
     the output with the load for a test current, y_load the load's own
@@ -73,11 +76,19 @@ def amplifier_parameters(omega, y_in, gain, z_total, y_load, output_noise):
         raise MeasurementError("the output admittance has no positive real part")
     if not output_noise > 0:
         raise MeasurementError("the output noise is not positive")
+    # An inductive output, as a follower gives, is a series R and L. A negative
+    # shunt capacitance in its place would leave the transient unstable.
+    if y_out.imag >= 0:
+        r_out, c_out, l_out = 1 / y_out.real, y_out.imag / omega, 0.0
+    else:
+        z_out = 1 / y_out
+        r_out, c_out, l_out = z_out.real, 0.0, z_out.imag / omega
     return {
         "r_in": 1 / y_in.real,
         "c_in": y_in.imag / omega,
-        "r_out": 1 / y_out.real,
-        "c_out": y_out.imag / omega,
+        "r_out": r_out,
+        "c_out": c_out,
+        "l_out": l_out,
         "gm": abs(gain) * abs(y_total),
         "noise_voltage": output_noise / abs(gain),
     }

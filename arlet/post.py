@@ -165,8 +165,8 @@ def rx_settle(folder):
         raise MeasurementError(f"V(OUTP) + V(OUTN) oscillates with {amplitude * 1e3:.1f} mV peak "
                                f"at the end of the release run")
 
-    vce = np.maximum(np.real(cascode["v(xdut.xrx.xamplifier.cp)"] - cascode["v(xdut.xrx.xamplifier.xlna.xp)"]),
-                     np.real(cascode["v(xdut.xrx.xamplifier.cn)"] - cascode["v(xdut.xrx.xamplifier.xlna.xn)"]))
+    vce = np.maximum(np.real(cascode["v(xdut.xrx.xamplifier.cp_pin)"] - cascode["v(xdut.xrx.xamplifier.xlna.xp)"]),
+                     np.real(cascode["v(xdut.xrx.xamplifier.cn_pin)"] - cascode["v(xdut.xrx.xamplifier.xlna.xn)"]))
     return {
         "settle_ns": settle * 1e9,
         "gain_db": transducer_gain_db(final, R_LOAD, emf, R_ANT),

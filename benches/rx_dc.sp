@@ -24,12 +24,12 @@ let vce[1] = this
 let current = @q.xdut.xrx.xamplifier.xlna.xq2.qnpn13g2[ic] * 1e3
 echo "vce_xlna_xq2_v = $&this"
 echo "ic_xlna_xq2_ma = $&current"
-let this = v(xdut.xrx.xamplifier.cp) - v(xdut.xrx.xamplifier.xlna.xp)
+let this = v(xdut.xrx.xamplifier.cp_pin) - v(xdut.xrx.xamplifier.xlna.xp)
 let vce[2] = this
 let current = @q.xdut.xrx.xamplifier.xlna.xq3.qnpn13g2[ic] * 1e3
 echo "vce_xlna_xq3_v = $&this"
 echo "ic_xlna_xq3_ma = $&current"
-let this = v(xdut.xrx.xamplifier.cn) - v(xdut.xrx.xamplifier.xlna.xn)
+let this = v(xdut.xrx.xamplifier.cn_pin) - v(xdut.xrx.xamplifier.xlna.xn)
 let vce[3] = this
 let current = @q.xdut.xrx.xamplifier.xlna.xq4.qnpn13g2[ic] * 1e3
 echo "vce_xlna_xq4_v = $&this"
@@ -123,37 +123,37 @@ let vbc_pd = vector(19)
 let this = v(xdut.xrx.xamplifier.xlna.xp) - v(xdut.xrx.xamplifier.ep)
 meas tran this_end find this at=99n
 let vce_pd[0] = this_end
-let this = v(xdut.xrx.xamplifier.xlna.xp) - v(xdut.xrx.rxp)
+let this = v(xdut.xrx.xamplifier.xlna.xp) - v(xdut.xrx.xamplifier.rxp_pin)
 meas tran this_end find this at=99n
 let vbc_pd[0] = this_end
 let this = v(xdut.xrx.xamplifier.xlna.xn) - v(xdut.xrx.xamplifier.en)
 meas tran this_end find this at=99n
 let vce_pd[1] = this_end
-let this = v(xdut.xrx.xamplifier.xlna.xn) - v(xdut.xrx.rxn)
+let this = v(xdut.xrx.xamplifier.xlna.xn) - v(xdut.xrx.xamplifier.rxn_pin)
 meas tran this_end find this at=99n
 let vbc_pd[1] = this_end
-let this = v(xdut.xrx.xamplifier.cp) - v(xdut.xrx.xamplifier.xlna.xp)
+let this = v(xdut.xrx.xamplifier.cp_pin) - v(xdut.xrx.xamplifier.xlna.xp)
 meas tran this_end find this at=99n
 let vce_pd[2] = this_end
-let this = v(xdut.xrx.xamplifier.cp) - v(xdut.xrx.xamplifier.vcas)
+let this = v(xdut.xrx.xamplifier.cp_pin) - v(xdut.xrx.xamplifier.vcas)
 meas tran this_end find this at=99n
 let vbc_pd[2] = this_end
-let this = v(xdut.xrx.xamplifier.cn) - v(xdut.xrx.xamplifier.xlna.xn)
+let this = v(xdut.xrx.xamplifier.cn_pin) - v(xdut.xrx.xamplifier.xlna.xn)
 meas tran this_end find this at=99n
 let vce_pd[3] = this_end
-let this = v(xdut.xrx.xamplifier.cn) - v(xdut.xrx.xamplifier.vcas)
+let this = v(xdut.xrx.xamplifier.cn_pin) - v(xdut.xrx.xamplifier.vcas)
 meas tran this_end find this at=99n
 let vbc_pd[3] = this_end
 let this = v(vdd) - v(xdut.xrx.xamplifier.xbuffer.fp)
 meas tran this_end find this at=99n
 let vce_pd[4] = this_end
-let this = v(vdd) - v(xdut.xrx.xamplifier.cp)
+let this = v(vdd) - v(xdut.xrx.xamplifier.cp_buffer)
 meas tran this_end find this at=99n
 let vbc_pd[4] = this_end
 let this = v(vdd) - v(xdut.xrx.xamplifier.xbuffer.fn)
 meas tran this_end find this at=99n
 let vce_pd[5] = this_end
-let this = v(vdd) - v(xdut.xrx.xamplifier.cn)
+let this = v(vdd) - v(xdut.xrx.xamplifier.cn_buffer)
 meas tran this_end find this at=99n
 let vbc_pd[5] = this_end
 let this = v(xdut.xrx.xamplifier.xbuffer.fp) - v(xdut.xrx.xamplifier.xbuffer.sp)
@@ -236,69 +236,73 @@ meas tran this_end find this at=99n
 let vbc_pd[18] = this_end
 
 * every net on an HBT terminal, VSS aside
-let node_pd = vector(31)
+let node_pd = vector(33)
 meas tran this_end find v(vdd) at=99n
 let node_pd[0] = this_end
 meas tran this_end find v(xdut.ct) at=99n
 let node_pd[1] = this_end
 meas tran this_end find v(xdut.vsink) at=99n
 let node_pd[2] = this_end
-meas tran this_end find v(xdut.xrx.rxn) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.cn_buffer) at=99n
 let node_pd[3] = this_end
-meas tran this_end find v(xdut.xrx.rxp) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.cn_pin) at=99n
 let node_pd[4] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.cn) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.cp_buffer) at=99n
 let node_pd[5] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.cp) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.cp_pin) at=99n
 let node_pd[6] = this_end
 meas tran this_end find v(xdut.xrx.xamplifier.en) at=99n
 let node_pd[7] = this_end
 meas tran this_end find v(xdut.xrx.xamplifier.ep) at=99n
 let node_pd[8] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.vcas) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.rxn_pin) at=99n
 let node_pd[9] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.cascode_low) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.rxp_pin) at=99n
 let node_pd[10] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.cascode_middle) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.vcas) at=99n
 let node_pd[11] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.helper_collector) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.cascode_low) at=99n
 let node_pd[12] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.reference) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.cascode_middle) at=99n
 let node_pd[13] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.reference_emitter) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.helper_collector) at=99n
 let node_pd[14] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_collector) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.reference) at=99n
 let node_pd[15] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_emitter) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.reference_emitter) at=99n
 let node_pd[16] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_rail_drop) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_collector) at=99n
 let node_pd[17] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_rail_emitter) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_emitter) at=99n
 let node_pd[18] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_top) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_rail_drop) at=99n
 let node_pd[19] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_rail_drop) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_rail_emitter) at=99n
 let node_pd[20] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_rail_emitter) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.replica_top) at=99n
 let node_pd[21] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_reference_collector) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_rail_drop) at=99n
 let node_pd[22] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_reference_emitter) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_rail_emitter) at=99n
 let node_pd[23] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_top) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_reference_collector) at=99n
 let node_pd[24] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.fn) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_reference_emitter) at=99n
 let node_pd[25] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.fp) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbias.sink_top) at=99n
 let node_pd[26] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.sn) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.fn) at=99n
 let node_pd[27] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.sp) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.fp) at=99n
 let node_pd[28] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xlna.xn) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.sn) at=99n
 let node_pd[29] = this_end
-meas tran this_end find v(xdut.xrx.xamplifier.xlna.xp) at=99n
+meas tran this_end find v(xdut.xrx.xamplifier.xbuffer.sp) at=99n
 let node_pd[30] = this_end
+meas tran this_end find v(xdut.xrx.xamplifier.xlna.xn) at=99n
+let node_pd[31] = this_end
+meas tran this_end find v(xdut.xrx.xamplifier.xlna.xp) at=99n
+let node_pd[32] = this_end
 
 * A time past the run's end leaves a meas with its last value, so the
 * figures are printed only when the transient reached its end.

@@ -10,14 +10,19 @@ Xdut tx ant outp outn b0 b1 b2 b3 b4 b5 b6 b7 pd iref vdd vdd12 0 arlet_rx
 set wr_singlescale
 set wr_vecnames
 option method=gear
+* The power-down operating point is hard for the solver: the followers' emitters
+* and the outputs sit where junction leakage puts them. Where direct iteration,
+* gmin stepping and source stepping all fail, the operating point comes from a
+* transient of 200 ns with the supplies ramped over the first 100 ns.
+optran 1 1 1 100p 200n 100n
 save v(outp) v(outn) v(pd) v(ant_source)
-* the cascodes' collectors and emitters, and CT
-save v(xdut.xrx.xamplifier.cp) v(xdut.xrx.xamplifier.cn) v(xdut.xrx.xamplifier.xlna.xp) v(xdut.xrx.xamplifier.xlna.xn) v(xdut.ct)
+* the cascodes' collectors at their pins, their emitters and CT
+save v(xdut.xrx.xamplifier.cp_pin) v(xdut.xrx.xamplifier.cn_pin) v(xdut.xrx.xamplifier.xlna.xp) v(xdut.xrx.xamplifier.xlna.xn) v(xdut.ct)
 
 * power-down released at 5 ns
 tran 1.8p 150n 0 1.8p
 wrdata rx_settle_release.txt v(outp) v(outn) v(pd)
-wrdata rx_settle_cascode.txt v(xdut.xrx.xamplifier.cp) v(xdut.xrx.xamplifier.cn) v(xdut.xrx.xamplifier.xlna.xp) v(xdut.xrx.xamplifier.xlna.xn) v(xdut.ct)
+wrdata rx_settle_cascode.txt v(xdut.xrx.xamplifier.cp_pin) v(xdut.xrx.xamplifier.cn_pin) v(xdut.xrx.xamplifier.xlna.xp) v(xdut.xrx.xamplifier.xlna.xn) v(xdut.ct)
 destroy all
 
 * reference: the settled receiver, started from its PD-low operating point

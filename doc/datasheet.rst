@@ -9,7 +9,8 @@ antenna, the TX currents cancel in the secondary. The receive signal reaches a
 differential npn13G2 cascode LNA and an emitter-follower buffer that drives the
 100 ohm mixer input. A bias cell with power-down and a latched fast-charge path
 sets the LNA through a replica of its input device. The balance network and its
-switch drivers form the drawn core, balance_core.
+switch drivers form the drawn core, balance_core. The core, the LNA and the
+buffer are drawn and extracted, and the bias cell is a schematic.
 
 Block diagram
 -------------
@@ -28,9 +29,9 @@ Block diagram
      |                                                      and 50 ohm to VSS
      |                               balance_core: banks, drivers, termination,
      |                               each bank and the termination grounded apart
-    lna: npn13G2 cascode pair, 60 pH degeneration, 400 pH tanks with 200 ohm
-     |
-    buffer: emitter followers, 4 mA sinks, 27 ohm series --> OUTP, OUTN
+    lna (drawn): npn13G2 cascode pair, 60 pH degeneration, 400 pH tanks with
+     |           200 ohm, port routes carried beside them
+    buffer (drawn): emitter followers, 4 mA sinks, 27 ohm series --> OUTP, OUTN
 
     bias: IREF mirrors, replica and beta helpers --> CT, VCAS, VSINK; PD shifter
 
@@ -127,10 +128,13 @@ Performance
 -----------
 
 Each row of the specification at each corner of the lock. "Transistors,
-extracted core" means lna, buffer and bias as schematics with balance_core's
-extracted view (Magic's capacitance, with each RF switch merged back into one
-device of its finger count with rfmode = 1), its strips, Lser and the ground
-returns of both banks and of the termination carried at the top level. The best
+extracted blocks" means balance_core, lna and buffer extracted with bias as a
+schematic: balance_core's extracted view (Magic's capacitance, with each RF
+switch merged back into one device of its finger count with rfmode = 1), its
+strips, Lser and the ground returns of both banks and of the termination
+carried at the top level, and the LNA's and buffer's extracted views (Magic's
+capacitance, with each HBT's selft put back) with their port routes carried
+beside the lumped degeneration and tanks. The best
 code comes from the composed search (balance_network alone at every code, joined
 at BAL with one run of the rest), and every figure from the whole receiver at
 that code. The corners are tt (2.5 V, 27 C),
@@ -148,7 +152,7 @@ Power-down
 ----------
 
 In the sign-off run named under Performance (rx_dc, 2.625 V, -20 C and 85 C at
-each corner, schematic with the extracted core) the largest collector-base
+each corner, blocks extracted) the largest collector-base
 voltage of any HBT in power-down is 2.63 V, against vbc_max of 5.1 V, and
 the least voltage on any HBT terminal is -6.1 uV. The cascode emitters were pulled 0.3 V below
 VSS before the 100 and 400 kohm returns went in (``doc/failures.rst``). The receiver draws
@@ -163,8 +167,10 @@ Model
 ``veriloga/arlet_rx.va`` holds the receive path as equations: the hybrid's four
 coupled half-windings, the balance network with each bank as its all-off
 capacitance and Q plus each bit's step in capacitance with its own Q, and the
-LNA with its buffer as a differential transconductor with tanh compression,
-shunt input and output admittances and one white input noise voltage.
+LNA with its buffer as a differential transconductor with tanh compression, a
+shunt input admittance, an output shunt (r_out with c_out in parallel, or with
+l_out in series where the output is inductive, as it is with the buffer
+drawn) and one white input noise voltage.
 ``make veriloga`` compiles it with OpenVAF. The model bench fits it at each
 corner from two block runs on transistors at that corner: ``core_bank`` on the
 extracted balance_core, and ``model_amplifier``, the LNA, buffer and bias
@@ -210,14 +216,15 @@ Touchstone model
 (50 ohm) to the differential output (100 ohm), 1 to 100 GHz at 20 points a
 decade, at that corner's best code. The files are Touchstone 2.0, which keeps
 each port's own reference impedance. They come from the composed search on the
-extracted core with lna, buffer and bias as schematics, and the lumped
-passives' Q holds only at 28 GHz.
+extracted blocks with bias as a schematic, and the lumped passives' Q holds
+only at 28 GHz.
 
 Records
 -------
 
 The records too long for CI are under ``doc/records``, each with the run that
-made it.
+made it. All of them were made with lna and buffer as schematics, before they
+were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +275,150 @@ made it.
        settling at ff, 85 C, 2.375 V, which has no power-down operating point
        with self-heating on, in the run before the ground returns
 
+Drawn blocks
+------------
+
+Three blocks are drawn by short Magic scripts on the kit's device generators,
+with the npn13G2 cell made by the kit's KLayout PCell (``layout/npn13g2.py``)
+and read into Magic read-only. Each has its own configuration, which runs the
+kit's DRC, LVS and extraction and one row on the block alone. The LNA's and
+buffer's halves are drawn once and mirrored about the cell's axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Configuration
+     - Size (um)
+     - Area (um2)
+     - Own row
+     - View that signs off
+   * - balance_core
+     - ``signoff/balance_core.toml``
+     - 166 x 146
+     - 24 206
+     - bank_stress, at most 1.6 V
+     - Magic's extraction, each RF switch merged back (``layout/rf_view.py``)
+   * - lna
+     - ``signoff/lna.toml``
+     - 36.6 x 33.3
+     - 1 220
+     - lna_gain, at least 10.25 dB
+     - Magic's extraction, each HBT's selft put back (``layout/hbt_view.py``)
+   * - buffer
+     - ``signoff/buffer.toml``
+     - 49.0 x 11.0
+     - 539
+     - buffer_output_resistance, at least 5 ohm
+     - as lna
+
+The areas are signoff's figures. The row lna_gain is the LNA's voltage gain
+from RXP, RXN to CP, CN at 28 GHz with its lumped tank and degeneration and its
+carried routes (``benches/lna_gain.sp``). Its limit comes from the plan's
+budget of 14 dB of power gain from the LNA's input to OUT at 85 C. The model
+bench's amplifier run (``benches/model_amplifier.sp``) at ss_hot, with lna and
+buffer extracted, gives that power gain as 15.07 dB where ``lna_gain`` gives
+11.32 dB, so the buffer, its load on the tank and the input conductance add
+3.75 dB, and 14 dB needs 10.25 dB from the LNA. The row
+buffer_output_resistance is the least real part of each output's impedance
+from 1 to 100 GHz, with the buffer fed from the lumped tank and its 200 ohm
+loads and no output load (``benches/buffer_output.sp``).
+
+Each script estimates its routes from their drawn length and width by
+Greenhouse's bar formula, a climb through vias counting as length, and prints
+them (``make layout``). The routes on the blocks' ports are carried at the top
+level as lumped inductors (``lna_passives`` and ``buffer_routes`` in
+``spice/arlet_rx.spice``), and the scripts check that the top level holds
+their values. EP's and EN's routes run side by side with opposite
+differential currents, so the emitter path is one loop: each side's strip and
+bar less the mutual inductance of the two bars (Grover's formula for parallel
+filaments). The degeneration's shared ground carries only common-mode current
+and is carried as a common-mode inductance. No lumped value was lowered. The
+internal routes cannot be carried, because Magic extracts each as one node.
+In schematic runs with an inductor added at XQ1's collector or XQ5's emitter,
+10 pH moved the amplifier's gain by at most 0.040 dB at tt, ss_hot and
+ff_cold, so each script holds them to 20 pH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Estimate (pH)
+     - Treatment
+   * - lna_base, RXP pin to XQ1's base bar
+     - 1.1
+     - carried in series with each base
+   * - lna_emitter_loop, emitter strip to EP pin
+     - 2.7
+     - carried in series with each 60 pH degeneration
+   * - lna_emitter_common, the degeneration's ground to the ties
+     - 0.5
+     - carried as common-mode inductance
+   * - lna_collector, XQ3's collector bar to CP pin
+     - 11.2
+     - carried between each collector and its tank
+   * - buffer_input, CP pin to XQ5's base bar
+     - 0.5
+     - carried
+   * - buffer_output, XR3's far head to OUTP pin
+     - 0.4
+     - carried
+   * - lna_cascode_node, XQ1's collector to XQ3's emitter
+     - 1.3
+     - internal, at most 20
+   * - lna_cascode_base, the MIM's plate to XQ3's base bar
+     - 5.4
+     - internal, at most 20
+   * - buffer_follower_emitter, XQ5's emitter to XR3
+     - 1.2
+     - internal, at most 20
+   * - buffer_sink_collector, XQ5's emitter to XQ7's collector
+     - 2.0
+     - internal, at most 20
+
+The rppd loads sit at the pin end of the LNA's collector route, while the top
+level puts the route between the cell, one node to Magic, and the tank. That
+misplaces about 2 ohm of reactance against the 200 ohm loads.
+
+Schematic against extraction at tt, from ``signoff sim`` of each block's bench
+with and without ``--schematic`` (commit named under Performance). The
+schematic no longer has wire loads. The cascode node's capacitance is the sum
+of Magic's capacitors on net xp in ``build/extracted/lna_hbt.spice``, against
+the 2 fF wire load that the schematic carried before the LNA was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - LNA voltage gain (dB)
+     - 11.05
+     - 12.25
+   * - tank's load a side, parallel R (ohm)
+     - 200.1
+     - 200.7
+   * - tank's load a side, parallel C (fF)
+     - 9.9
+     - 20.9
+   * - cascode node's wiring capacitance (fF)
+     - 2 (former wire load)
+     - 8.6
+   * - follower's output impedance at 28 GHz (ohm)
+     - 38.6 + j3.1
+     - 38.6 + j2.3
+   * - least real output resistance, 1 to 100 GHz (ohm)
+     - 33.8
+     - 35.0
+
+The drawn collector, a Metal3 sheet up to its pin under the MIM's Metal5
+plate, doubles the capacitance that the tank sees. The tank then resonates
+closer to 28 GHz, and the LNA gains 1.2 dB (``doc/failures.rst``).
+
+.. image:: balance_core_layout.png
+.. image:: lna_layout.png
+.. image:: buffer_layout.png
+
 Plots
 -----
 
@@ -275,15 +426,14 @@ Drawn by ``doc/plots.py``. The isolation map (the composed search), the
 settling plot and the gain and noise plot (the model bench's transistor runs)
 come from the tt run folders of the sign-off run named under Performance, the
 VSWR and compression plots from the runs of ``make record-vswr`` and
-``make record-compression`` before the ground returns, and the layout from
-``doc/layout_plot.py``.
+``make record-compression`` before the ground returns. The layouts under Drawn
+blocks come from ``doc/layout_plot.py``.
 
 .. image:: isolation_map.png
 .. image:: gain_noise.png
 .. image:: vswr_isolation.png
 .. image:: compression.png
 .. image:: settling.png
-.. image:: balance_core_layout.png
 
 Not covered
 -----------
@@ -291,17 +441,19 @@ Not covered
 - The hybrid transformer, the tank and degeneration inductors and Lser are
   lumped models with the specification's Q. They are not drawn, and no
   electromagnetic simulation backs them.
-- lna, buffer and bias are schematics with estimated wire loads. Only
-  balance_core is drawn and extracted, and Magic extracts capacitance only.
-  Its strips, bit routes and ground returns are estimated from the drawing by
-  a bar formula and carried at the top level.
+- The bias cell is a schematic with estimated wire loads. Magic extracts
+  capacitance only. The routes of the drawn blocks are estimated from the
+  drawing by a bar formula and carried at the top level, and the routes
+  between the blocks are not drawn yet.
 - The model's balance network has no ground return and differs from the
   transistors' in isolation at its own code by several dB.
 - The VSWR, compression, bank and crossed-corner records were made before the
-  ground returns and have not been made again.
+  ground returns and before the LNA and buffer were drawn, and have not been
+  made again.
 - Noise is from ngspice's .noise. Devices are silent in the transients.
-- The operating point takes gmin stepping at every corner
-  (``doc/failures.rst``).
+- The operating point takes gmin stepping at every corner, and the power-down
+  operating point of ``rx_settle`` falls back to a ramped transient where that
+  fails (``doc/failures.rst``).
 - Settling at ff, 85 C and 2.375 V, outside the locked corners, has no figure.
 - The TX rating of +10 dBm leaves 0.17 to 0.24 V of margin on the bank's
   switches. The +15 dBm of the reference thesis "Ka-band Full Duplex System with

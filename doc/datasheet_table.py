@@ -2,9 +2,9 @@
 
     python3 doc/datasheet_table.py RUN_NAME SIGNOFF_FOLDER
 
-SIGNOFF_FOLDER is build/signoff of the run, with arlet/ and balance_core/ in
-it, and RUN_NAME names that run in the tables' headings. A cell of the row
-table holds the worst value at its corner, over mismatch samples and over the
+SIGNOFF_FOLDER is build/signoff of the run, with a folder for each
+configuration in it, and RUN_NAME names that run in the tables' headings. A
+cell of the row table holds the worst value at its corner, over mismatch samples and over the
 temperatures and supplies that a row runs. The model table comes from the
 model bench's printed figures at each corner.
 """
@@ -22,7 +22,7 @@ sys.path.insert(0, ROOT)
 from arlet.decks import config_corners  # noqa: E402
 
 CORNERS = tuple(config_corners("signoff/arlet.toml"))
-CONFIGURATIONS = ("arlet", "balance_core")
+CONFIGURATIONS = ("arlet", "balance_core", "lna", "buffer")
 OUTPUT = os.path.join(HERE, "datasheet_results.rst")
 MODEL_OUTPUT = os.path.join(HERE, "datasheet_model.rst")
 MODEL_FIGURES = (("code", "best code on the model", "{:.0f}"),
@@ -42,10 +42,12 @@ MODEL_FIGURES = (("code", "best code on the model", "{:.0f}"),
 
 # where each figure comes from, in the project's terms, by figure and then by bench
 SOURCES = {
-    "model.iso_wide_db": "model fitted on the extracted core",
-    "model": "model against transistors, extracted core",
+    "model.iso_wide_db": "model fitted on the extracted blocks",
+    "model": "model against transistors, extracted blocks",
     "balance_core": "drawn core layout",
     "bank_stress": "extracted core alone",
+    "lna_gain": "extracted lna alone, lumped tank and degeneration",
+    "buffer_output": "extracted buffer alone, lumped tank",
 }
 
 
@@ -106,7 +108,7 @@ def limit_text(row):
 
 def source_text(row):
     bench = row["figure"].split(".")[0]
-    return SOURCES.get(row["figure"], SOURCES.get(bench, "transistors, extracted core"))
+    return SOURCES.get(row["figure"], SOURCES.get(bench, "transistors, extracted blocks"))
 
 
 def table(run_name, signoff_folder):

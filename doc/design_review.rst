@@ -435,15 +435,27 @@ are E1 to E11. "Extracted" again means the project's extracted view.
      - Subtracting route estimates from the lumped degeneration errs the
        unsafe way.
      - minor
-     - Not built yet: it applies when the LNA is drawn.
-     - The drawn LNA's route estimates, in later work.
+     - ``layout/lna.tcl`` estimates each side's emitter path as one loop, its
+       strip and bar less the mutual inductance of EP's and EN's bars, which
+       carry opposite differential currents (2.7 pH), carried in series with
+       the unchanged 60 pH degeneration. The degeneration's shared ground
+       (0.5 pH) is carried as a common-mode inductance. No lumped value was
+       lowered.
+     - ``make layout`` prints each estimate and fails unless
+       ``spice/arlet_rx.spice`` carries it. Every receiver row runs with the
+       estimates carried (the sign-off run named in the datasheet).
    * - E11
      - Routes on internal nets of the LNA and buffer cannot be carried at the
        top level.
      - minor
-     - Not built yet: it applies when the LNA and buffer are drawn.
-     - The drawn blocks' internal route estimates against 0.1 dB of gain, in
-       later work.
+     - The scripts hold each internal route to 20 pH. In schematic runs of the
+       amplifier driven at its input, with an inductor written into a copy of
+       the block at XQ1's collector or XQ5's emitter, 10 pH moved the gain by
+       at most 0.040 dB at tt, ss_hot and ff_cold, and 50 pH in the cascode's
+       base by 0.004 dB.
+     - ``make layout`` prints lna_cascode_node 1.3 pH, lna_cascode_base 5.4 pH,
+       buffer_follower_emitter 1.2 pH and buffer_sink_collector 2.0 pH against
+       20 pH, and fails over it.
 
 Each bit of the C1 bank at tt and 28 GHz from the same ``core_bank`` run on the
 extraction, with the returns at their estimates and at zero. One LSB is the bank's

@@ -306,3 +306,49 @@ turn-off of an MSB would take about four hours a run. The bench now has
 ``minutes = 60`` and windows of 250 ns, which hold the gate's swing and the
 charging of the bottom MIMs but not the off-level rail's recovery, and the
 record says so.
+
+The LNA's gain budget on the schematic
+--------------------------------------
+
+The plan asks at least 14 dB of power gain from the LNA's input to OUT at
+85 C. With the schematics' wire loads taken out and the drawn routes carried,
+the amplifier run of the model bench's deck (``benches/model_amplifier.sp``)
+at ss_hot gave 13.56 dB on the schematics of lna and buffer, and 15.07 dB
+with both extracted. The 400 pH tank with its 200 ohm loads resonates well
+above 28 GHz with the schematic's capacitance, so its gain at the carrier
+rests on the capacitance at the collectors. The drawn collector, a Metal3
+sheet up to its pin that runs under the MIM's Metal5 plate, adds about 11 fF a
+side (``lna_gain``: 9.9 fF of load on the schematic, 20.9 fF extracted, at
+tt), which brings the resonance down and raises the LNA's gain by 1.2 to
+1.3 dB. We kept the tank and judge the budget on the extraction, where the
+row ``lna_gain`` in ``signoff/lna.toml`` holds it.
+
+Power-down operating point with the route inductors
+---------------------------------------------------
+
+When the LNA's and buffer's port routes went in as lumped inductors,
+``rx_settle`` found no power-down operating point at tt: direct iteration,
+gmin stepping, source stepping and ngspice's transient operating point all
+failed, with the trouble at an LNA cascode. Replacing any one of the base,
+collector or common-mode route inductors by a short let it converge, and so
+did the old top level with the new schematics, so the circuit was not at
+fault but the solver's path. In power-down the followers' emitters and the
+outputs sit where junction leakage puts them, near 2.2 V, which makes the
+Newton iteration fragile. ``option gmin=1e-10`` converged but moved OUTP to
+2.07 V. ``rshunt``, larger step counts and nodesets on the LNA's nodes did
+not help. ``rx_settle`` now falls back to ngspice's ``optran`` with the
+supplies ramped over 100 ns of a 200 ns transient, which it uses only where
+the three usual methods fail. Forced at ss_cold, where the usual operating
+point converges, the fallback moved settling from 10.32 to 10.28 ns
+(``signoff sim`` of ``rx_settle`` with blocks extracted, bias schematic).
+
+The model's negative output capacitance
+---------------------------------------
+
+With the buffer extracted, the amplifier's output admittance at 28 GHz is
+inductive, and the model's shunt fit gave c_out of -7.8 fF at tt and -10.1 fF
+at ss_hot. Two halves of -20 fF against the load's 20 fF left OUTP with no net
+capacitance, and the model's transient stopped at ss_hot with "timestep too
+small" at OUTP. An inductive output is now fitted as r_out in series with
+l_out (``arlet/fit.py``), which matches the same admittance at the carrier and
+keeps every node's capacitance positive.

@@ -1,8 +1,6 @@
 # balance_core, the balance network, drawn on the IHP SG13G2 Magic device generators
 # make layout runs this from the repository root and adds the resistor layers afterwards.
-crashbackups stop
-drc off
-locking disable
+source layout/procs.tcl
 
 # Lengths are in um. Each bank's RF strip runs north-south on the west edge with its pin at
 # its middle. Each row runs east from the strip, with the top MIM under the strip, then the
@@ -20,51 +18,6 @@ set inverter_x [list [expr {$bias_x + 1.6}] [expr {$bias_x + 4.6}] [expr {$bias_
 set rail_end [expr {$bias_x + 8.9}]
 set lines {B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS off_level}
 foreach net $lines {set line_x($net) [expr {$rail_end + 0.9 + [lsearch $lines $net]}]}
-
-# Metal thicknesses from the kit's typical interconnect technology file for parasitic
-# extraction (its CONDUCTOR entries), mid-plane heights from the kit's KLayout 2.5-D
-# view of the back end, which gives the same thicknesses
-array set mid_plane {m1 1.25 m5 5.335 m6 7.43 m7 12.73}
-array set thickness {m1 0.42 m5 0.49 m6 2.0 m7 3.0}
-
-proc um {value} {return [expr $value]um}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# Contact areas from metal low up to metal high. Magic puts a TopVia1 as little as 0.1 um
-# inside its contact area, so we grow TopMetal1 for the 0.42 um that TV1.d asks for.
-proc stack {low high x0 y0 x1 y1} {
-    for {set n $low} {$n < $high} {incr n} {rect via$n $x0 $y0 $x1 $y1}
-    if {$low <= 5 && $high >= 6} {rect m6 $x0-0.35 $y0-0.35 $x1+0.35 $y1+0.35}
-}
-
-# a generator's cell, made once for each size, with its origin at x, y
-proc device {type x y orient params} {
-    global made
-    set key "$type $params"
-    if {![info exists made($key)]} {
-        set checked [sg13g2::${type}_check [dict merge [sg13g2::${type}_defaults] $params]]
-        set made($key) [magic::gencell_makecell sg13g2::$type {*}$checked]
-    }
-    getcell $made($key) $orient child 0 0 parent [um $x] [um $y]
-}
-
-# Self-inductance of a straight rectangular conductor in pH (H. M. Greenhouse, "Design
-# of Planar Rectangular Microelectronic Inductors", IEEE Transactions on Parts, Hybrids,
-# and Packaging, 1974, self-inductance section), l, w and t in um
-proc inductance {l w t} {
-    expr {0.2 * $l * (log(2 * $l / ($w + $t)) + 0.50049 + ($w + $t) / (3 * $l))}
-}
-
-# One route section as one straight bar, as long as its drawn run plus the height it climbs
-proc section {run from to width} {
-    global mid_plane thickness
-    set thinnest [expr {min($thickness($from), $thickness($to))}]
-    inductance [expr {$run + abs($mid_plane($to) - $mid_plane($from))}] $width $thinnest
-}
 
 # Most series inductance in pH for a bit of capacitance in fF. At 28 GHz an inductance L
 # raises a capacitance C by about (2 pi f)^2 L C^2, which must stay under a quarter LSB
@@ -581,19 +534,14 @@ foreach {name value} $returns {
 }
 
 # The top level carries the strips and returns as lumped inductors, so its values must be these.
-set top [open spice/arlet_rx.spice]
-set netlist [read $top]
-close $top
 set values $returns
 foreach {name value most} $estimates {dict set values $name $value}
+set carried {}
 foreach {name parameter} {strip_bal_ph bal_strip strip_term_ph term_strip return_c1_ph c1_return return_c2_ph c2_return
         return_term_ph term_return} {
-    set estimate [format %.1f [dict get $values $name]]
-    if {![regexp "\n\\.param \[^\n\]*\\m$parameter = (\\S+)p" $netlist -> carried] || $carried != $estimate} {
-        puts stderr "balance_core: spice/arlet_rx.spice must carry $parameter at $estimate pH"
-        exit 1
-    }
+    lappend carried $parameter [dict get $values $name]
 }
+check_carried balance_core $carried
 set report [open build/layout/balance_core_routes.txt w]
 foreach {name value most} $estimates {puts $report [format "%s = %.1f" $name $value]}
 foreach {name value} $returns {puts $report [format "%s = %.1f" $name $value]}

@@ -45,6 +45,24 @@ def parse_device(line):
     return words[0], nodes[:-1], nodes[-1], parameters
 
 
+def cell_lines(extracted_text, cell):
+    """Each line of an extracted netlist, continuations joined, with whether it lies inside cell."""
+    marked = []
+    inside = False
+    seen = []
+    for line in re.sub(r"\n\+", " ", extracted_text).splitlines():
+        if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I):
+            inside = True
+            seen.append("start")
+        elif inside and re.match(r"\.ends", line, re.I):
+            inside = False
+            seen.append("end")
+        marked.append((line, inside))
+    if seen != ["start", "end"]:
+        raise ViewError(f"the extracted netlist does not hold subcircuit {cell} once and whole")
+    return marked
+
+
 def rf_switches(schematic_text, cell):
     """Schematic devices with rfmode = 1: (name, drain, gate, source, body, model, ng)."""
     switches = []
@@ -83,16 +101,7 @@ def rf_view(schematic_text, extracted_text, cell):
     groups = {switch[0]: [] for switch in switches}
     first_line = {}
     kept = []
-    lines = re.sub(r"\n\+", " ", extracted_text).splitlines()
-    inside = False
-    seen = []
-    for index, line in enumerate(lines):
-        if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I):
-            inside = True
-            seen.append("start")
-        elif inside and re.match(r"\.ends", line, re.I):
-            inside = False
-            seen.append("end")
+    for index, (line, inside) in enumerate(cell_lines(extracted_text, cell)):
         device = parse_device(line) if inside else None
         owner = None
         if device and len(device[1]) == 4:
@@ -108,8 +117,6 @@ def rf_view(schematic_text, extracted_text, cell):
         else:
             groups[owner].append(device)
             first_line.setdefault(owner, index)
-    if seen != ["start", "end"]:
-        raise ViewError(f"the extracted netlist does not hold subcircuit {cell} once and whole")
 
     for switch in switches:
         name, count = switch[0], switch[6]
@@ -120,9 +127,10 @@ def rf_view(schematic_text, extracted_text, cell):
     return "\n".join(line for _, line in sorted(kept, key=lambda item: item[0])) + "\n"
 
 
-def main(argv):
+def run(argv, make_view, name, what, usage):
+    """The command line of a view script: read, make the view and write it with its heading."""
     if len(argv) != 4:
-        print(__doc__, file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
@@ -132,14 +140,17 @@ def main(argv):
         cell = re.search(r"^\.subckt\s+(\S+)", extracted, re.M | re.I)
         if cell is None:
             raise ViewError(f"{argv[2]} holds no subcircuit")
-        text = rf_view(schematic, extracted, cell.group(1))
+        text = make_view(schematic, extracted, cell.group(1))
     except (OSError, ViewError) as error:
-        print(f"rf_view: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     with open(argv[3], "w") as handle:
-        handle.write(f"* {cell.group(1)}, Magic's extraction with each RF switch as one device"
-                     f" (written by layout/rf_view.py)\n" + text)
+        handle.write(f"* {cell.group(1)}, Magic's extraction with {what} (written by layout/{name}.py)\n" + text)
     return 0
+
+
+def main(argv):
+    return run(argv, rf_view, "rf_view", "each RF switch as one device", __doc__)
 
 
 if __name__ == "__main__":

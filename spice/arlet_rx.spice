@@ -26,15 +26,46 @@ Xstrip_term TERM_OUTER TERM_CORE inductor l={term_strip} $ TERM strip, make layo
 Xcore BAL_CORE TERM_CORE B0 B1 B2 B3 B4 B5 B6 B7 VDD12 VSS grounded_core
 .ends balance_network
 
+* the LNA's lumped degeneration and tank, and the buffer's sinks' sense node
+.param degeneration = 60p tank = 400p
+
+* Routes of the LNA's and buffer's ports, as make layout estimates them. Each
+* emitter's route and the return beside it form one loop, carried in series with
+* its degeneration. The returns meet in the LNA's ground, which carries only
+* common-mode current to VSS.
+.param lna_base = 1.1p lna_emitter_loop = 2.7p lna_emitter_common = 0.5p lna_collector = 11.2p
+.param buffer_input = 0.5p buffer_output = 0.4p
+
+* the LNA's ports to its degeneration, tank and the buffer's input
+.subckt lna_passives RXP RXP_PIN RXN RXN_PIN EP EN CP_PIN CN_PIN CP CN VDD VSS
+Xbase_p RXP RXP_PIN inductor l={lna_base} $ base route, make layout checks this estimate
+Xbase_n RXN RXN_PIN inductor l={lna_base}
+Xemitter_p EP EP_LUMPED inductor l={lna_emitter_loop} $ emitter loop with its return, likewise
+Xemitter_n EN EN_LUMPED inductor l={lna_emitter_loop}
+Xle_p EP_LUMPED EMITTER_GROUND inductor l={degeneration} $ about 100 ohm real input a side
+Xle_n EN_LUMPED EMITTER_GROUND inductor l={degeneration}
+Xemitter_common EMITTER_GROUND VSS inductor l={lna_emitter_common} $ shared return, likewise
+Xcollector_p CP_PIN CP inductor l={lna_collector} $ collector route, likewise
+Xcollector_n CN_PIN CN inductor l={lna_collector}
+Xtank_p VDD CP inductor l={tank} $ with the 200 ohm loads, 10 to 12 dB at 28 GHz
+Xtank_n VDD CN inductor l={tank}
+.ends lna_passives
+
+* the buffer's input and output routes
+.subckt buffer_routes CP CP_PIN CN CN_PIN OUTP_PIN OUTP OUTN_PIN OUTN
+Xinput_p CP CP_PIN inductor l={buffer_input} $ make layout checks this estimate
+Xinput_n CN CN_PIN inductor l={buffer_input}
+Xoutput_p OUTP_PIN OUTP inductor l={buffer_output} $ likewise
+Xoutput_n OUTN_PIN OUTN inductor l={buffer_output}
+.ends buffer_routes
+
 * LNA with its degeneration and tank, the buffer and the bias cell: the block
 * that the model's transconductor stands for
 .subckt amplifier RXP RXN OUTP OUTN CT CTS VSINK VSINKS PD IREF VDD VDD12 VSS
-Xlna RXP RXN EP EN CP CN VCAS VDD VSS lna
-Xle_p EP VSS inductor l=60p $ about 100 ohm real input a side
-Xle_n EN VSS inductor l=60p
-Xtank_p VDD CP inductor l=400p $ with the 200 ohm loads, 10 to 12 dB at 28 GHz
-Xtank_n VDD CN inductor l=400p
-Xbuffer CP CN OUTP OUTN VSINK VDD VSS buffer
+Xlna RXP_PIN RXN_PIN EP EN CP_PIN CN_PIN VCAS VDD VSS lna
+Xlna_passives RXP RXP_PIN RXN RXN_PIN EP EN CP_PIN CN_PIN CP CN VDD VSS lna_passives
+Xbuffer CP_BUFFER CN_BUFFER OUTP_PIN OUTN_PIN VSINK VDD VSS buffer
+Xbuffer_routes CP CP_BUFFER CN CN_BUFFER OUTP_PIN OUTP OUTN_PIN OUTN buffer_routes
 Xbias IREF PD CT CTS VCAS VSINK VSINKS VDD VDD12 VSS bias
 .ends amplifier
 

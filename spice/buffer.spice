@@ -14,10 +14,4 @@ XR2 SN VSS VSS rppd w=2u l=0.7u b=0 $ as XR1
 * series output resistors keep Re(Zout) positive up to 100 GHz
 XR3 FP OUTP VSS rppd w=8u l=0.56u b=0 $ 27 ohm, Re(Zout) at least 27 ohm to 100 GHz
 XR4 FN OUTN VSS rppd w=8u l=0.56u b=0 $ as XR3
-
-* wire loads
-C_wire_fp FP VSS 4f
-C_wire_fn FN VSS 4f
-C_wire_outp OUTP VSS 6f
-C_wire_outn OUTN VSS 6f
 .ends buffer

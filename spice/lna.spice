@@ -24,12 +24,4 @@ XC1 VCAS VSS cap_cmim w=26u l=26u $ 1 pF, under the 1.7 pF that VCAS settling al
 * which a resistor across the collectors would leave at the full tank Q
 XR1 CP VDD VSS rppd w=2u l=1.3u b=0 $ 200 ohm, about 11 dB receiver gain at tt
 XR2 CN VDD VSS rppd w=2u l=1.3u b=0 $ as XR1
-
-* wire loads
-C_wire_rxp RXP VSS 4f
-C_wire_rxn RXN VSS 4f
-C_wire_xp XP VSS 2f
-C_wire_xn XN VSS 2f
-C_wire_cp CP VSS 4f
-C_wire_cn CN VSS 4f
 .ends lna

@@ -98,6 +98,20 @@ def test_gain_stage_of_known_gain():
     assert fitted["noise_voltage"] == pytest.approx(1.5e-9, rel=1e-9)
 
 
+def test_inductive_output_becomes_series_r_and_l():
+    omega = OMEGA
+    z_out = 40.0 + 1j * omega * 100e-12
+    y_out = 1 / z_out
+    y_total = y_out + Y_LOAD
+    gain = -0.08 / y_total
+    fitted = amplifier_parameters(omega, 1 / 80.0, gain, 1 / y_total, Y_LOAD, 1e-9)
+    assert fitted["r_out"] == pytest.approx(40.0, rel=1e-9)
+    assert fitted["l_out"] == pytest.approx(100e-12, rel=1e-9)
+    assert fitted["c_out"] == 0.0
+    # a capacitive output keeps its shunt form
+    assert amplifier_parameters(OMEGA, *amplifier()[:3], Y_LOAD, amplifier()[3])["l_out"] == 0.0
+
+
 def test_amplifier_with_negative_input_resistance_fails():
     y_in, gain, z_total, noise = amplifier()
     with pytest.raises(MeasurementError, match="input admittance"):

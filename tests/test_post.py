@@ -244,8 +244,8 @@ def rx_settle_folder(tmp_path):
     bump = np.exp(-(((t - 16e-9) / 2e-9) ** 2))
     held = np.where(t < 11e-9, 2.5, 1.25)
     write_table(tmp_path / "rx_settle_cascode.txt",
-                [("time", t), ("v(xdut.xrx.xamplifier.cp)", np.full_like(t, 2.5)),
-                 ("v(xdut.xrx.xamplifier.cn)", np.full_like(t, 2.5)),
+                [("time", t), ("v(xdut.xrx.xamplifier.cp_pin)", np.full_like(t, 2.5)),
+                 ("v(xdut.xrx.xamplifier.cn_pin)", np.full_like(t, 2.5)),
                  ("v(xdut.xrx.xamplifier.xlna.xp)", 2.5 - (held + 0.2 * bump)),
                  ("v(xdut.xrx.xamplifier.xlna.xn)", 2.5 - (held + 0.3 * bump)), ("v(xdut.ct)", ct)])
     return tmp_path

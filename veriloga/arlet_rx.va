@@ -147,14 +147,18 @@ endmodule
 // LNA and buffer: a differential transconductor with tanh compression from the
 // LNA input to OUTP and OUTN, shunt input and output admittances, and one white
 // noise voltage at the input. Each shunt is split into two equal halves to
-// ground, which gives the fitted differential admittance and a DC path.
+// ground, which gives the fitted differential admittance and a DC path. The
+// output shunt is r_out in series with l_out, whose current is the potential of
+// an internal node as in the windings, in parallel with c_out.
 module arlet_amplifier(rxp, rxn, outp, outn);
     inout rxp, rxn, outp, outn;
     electrical rxp, rxn, outp, outn;
+    electrical current_outp, current_outn;
     parameter real r_in = 100 from (0:inf);
     parameter real c_in = 0;
     parameter real r_out = 100 from (0:inf);
     parameter real c_out = 0;
+    parameter real l_out = 0 from [0:inf);
     parameter real gm = 0.05;
     parameter real v_limit = 0.2 from (0:inf);
     parameter real noise_voltage = 1n from [0:inf);
@@ -167,8 +171,10 @@ module arlet_amplifier(rxp, rxn, outp, outn);
 
         I(rxp) <+ 2 * V(rxp) / r_in + ddt(2 * c_in * V(rxp));
         I(rxn) <+ 2 * V(rxn) / r_in + ddt(2 * c_in * V(rxn));
-        I(outp) <+ 2 * V(outp) / r_out + ddt(2 * c_out * V(outp));
-        I(outn) <+ 2 * V(outn) / r_out + ddt(2 * c_out * V(outn));
+        I(outp) <+ V(current_outp) + ddt(2 * c_out * V(outp));
+        I(outn) <+ V(current_outn) + ddt(2 * c_out * V(outn));
+        I(current_outp) <+ r_out / 2 * V(current_outp) - V(outp) + ddt(l_out / 2 * V(current_outp));
+        I(current_outn) <+ r_out / 2 * V(current_outn) - V(outn) + ddt(l_out / 2 * V(current_outn));
 
         // current out of the device into OUTP raises V(OUTP, OUTN)
         I(outn, outp) <+ i_out;

@@ -8,8 +8,9 @@ TX currents in the two primary halves cancel in the secondary, and the receive
 signal reaches a differential npn13G2 cascode LNA and an emitter-follower buffer
 that drives the 100 ohm mixer input. A bias cell with power-down and a latched
 fast-charge path sets the LNA through a replica of its input device. The balance
-network and its drivers form the drawn core, balance_core, and every isolation
-row signs off its extracted netlist.
+network and its drivers form the drawn core, balance_core. It, the LNA and the
+buffer are drawn, and every receiver row signs off their extracted netlists
+with the bias cell as a schematic.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the block
 diagram, the pins, the operating conditions, every row of the specification at
@@ -18,15 +19,30 @@ the transistors, the records and what is not covered.
 
 ## Results
 
-`.ci/run` runs `signoff run` on both configurations. `signoff/balance_core.toml`
-signs off the drawn core alone: DRC, LVS, extraction, `bank_stress` and the
-planted layout fault. `signoff/arlet.toml` holds every row of the specification.
-Its receiver benches simulate balance_core's extracted view (`make extracted`:
-Magic's extraction with each RF switch merged back into one device of its
-finger count, rfmode = 1 and pre_layout = 0) with lna, buffer and bias as
-schematics. signoff's table calls those rows "met on the schematic" because
-the three other blocks are schematics, while each run's cells file opens with
-"balance_core, extracted by the project".
+`.ci/run` runs `signoff run` on the four configurations. `signoff/arlet.toml`
+holds every row of the specification. `signoff/balance_core.toml`,
+`signoff/lna.toml` and `signoff/buffer.toml` sign off each drawn block alone:
+DRC, LVS, extraction, one row of the block's own and, for the core and the
+LNA, a planted layout fault that lvs must catch. The receiver benches simulate
+the three drawn blocks' extracted views (`make extracted`) with the bias cell
+as a schematic. balance_core's view merges each RF switch back into one device
+of its finger count, rfmode = 1 and pre_layout = 0, and the LNA's and
+buffer's views put each HBT's selft back, which signoff's extraction drops.
+signoff's table calls the receiver rows "met on the schematic" because the
+bias cell is still a schematic.
+
+The LNA's row, `lna_gain`, is its voltage gain from RXP, RXN to CP, CN at
+28 GHz with its lumped tank and degeneration. Its limit of 10.25 dB comes from
+the plan's budget of 14 dB of power gain from the LNA's input to OUT at 85 C,
+and `signoff/lna.toml` gives the arithmetic. The buffer's row,
+`buffer_output_resistance`, holds the real part of each output's impedance to
+at least 5 ohm from 1 to 100 GHz, fed from the inductive tank. Each layout
+script estimates its block's routes from the drawing and prints them. The
+routes on the ports are carried at the top level beside the lumped
+degeneration and tanks (`lna_passives` and `buffer_routes` in
+`spice/arlet_rx.spice`), and the internal ones are held to 20 pH, which moves
+the gain by under 0.1 dB. The datasheet's Drawn blocks section gives each
+estimate, the areas and the pictures.
 
 Each bank of the core returns to ground through its own plane and via fields
 (pins VSS_C1 and VSS_C2), and the termination through its own bar and field
@@ -71,7 +87,7 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
 Both install the Python packages of `requirements.txt` first, and both build
-the drawn core and its extracted view before they simulate. `make main` runs
+the drawn blocks and their extracted views before they simulate. `make main` runs
 `rx_ac` at tt without mismatch samples, in about a minute. It prints the figures
 (`iso_db`, `gain_db`, `nf_db`, `s11_db`, `code`, `edge_lsb` and the composed
 isolation) and signoff's verdict on each row to the terminal, and leaves the
@@ -82,8 +98,8 @@ signed off.
 
 | target | what it makes |
 |---|---|
-| `make layout` | `build/layout/balance_core.gds` from `layout/balance_core.tcl`, and the estimates of the strips, bit routes and ground returns |
-| `make extracted` | `build/extracted/balance_core_rf.spice`, the view of balance_core that signs off |
+| `make layout` | `build/layout/balance_core.gds`, `lna.gds` and `buffer.gds` from their scripts in `layout/`, with the npn13G2 cell from the kit's KLayout PCell, and the estimates of each block's routes and the core's ground returns |
+| `make extracted` | `build/extracted/balance_core_rf.spice`, `lna_hbt.spice` and `buffer_hbt.spice`, the views that sign off |
 | `make touchstone` | `build/touchstone/arlet_rx_CORNER.s2p`, the receiver from ANT to the differential output, 1 to 100 GHz, at each corner's best code (Touchstone 2.0, 50 and 100 ohm references, about 4 minutes) |
 | `make coverage` | `doc/records/coverage.rst`, rx_ac at eight antennas on the VSWR 1.3 circle at three corners (about 5 minutes on 3 cores) |
 | `make crossed` | `doc/records/crossed_corners.rst`, each block's shortest benches at crossed corners |
@@ -98,13 +114,13 @@ signed off.
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: `balance_core`, `lna`, `bias`, `buffer`, the lumped `passives`, the top level `arlet_rx` with the balance network's strips, Lser and ground returns, and `arlet_rx_model`, the receiver around the Verilog-A model |
+| `spice/` | one hand-written subcircuit a block: `balance_core`, `lna`, `bias`, `buffer`, the lumped `passives`, the top level `arlet_rx` with the balance network's strips, Lser and ground returns and the LNA's and buffer's degeneration, tanks and port routes, and `arlet_rx_model`, the receiver around the Verilog-A model |
 | `veriloga/` | `arlet_rx.va`, the receive path as equations: hybrid, balance network by code, and the LNA with its buffer as a transconductor |
-| `layout/` | `balance_core.tcl`, the Magic script of the drawn core, the GDS fix-up of its resistor layers, and `rf_view.py`, which writes the extracted view that signs off |
+| `layout/` | the Magic scripts of the drawn blocks (`balance_core.tcl`, `lna.tcl`, `buffer.tcl`), `npn13g2.py`, which writes the kit's npn13G2 PCell as a static cell, the GDS fix-up of the resistor layers, and `rf_view.py` and `hbt_view.py`, which write the extracted views that sign off |
 | `benches/` | ngspice decks, with what they share (`constants.spice` for the terminations, carrier and reference current, `sources.spice`, `controls.spice` for the supplies, reference generator, power-down and code, `ports.spice` for the S-parameter ports), the composed search's decks `search_core.sp`, `search_rest.sp` and `search_stab.sp`, the whole receiver at one code (`rx_ac.sp`, `rx_stab.sp`, `rx_settle.sp`, `rx_ip3.sp`, `duplex.sp`), `core_bank.sp`, `code_change.sp`, `bank_stress.sp` and `bank_large_signal.sp` for the banks alone, the model bench's decks `model_*.sp`, and `crossed/`, configurations with corners outside the locked set |
 | `arlet/` | measurement code: tables, S-parameters, isolation, noise figure, best code, the composition at BAL (`compose.py`) and the command benches built on it (`receiver.py`), envelope, tones, Tian loop gain, terminal-pair stress, bank steps, the code change under TX, the model's fit and bench, the Touchstone files, the one runner of `signoff sim` (`decks.py`), and the records |
 | `tests/` | unit tests; `tests/cases/` holds the inputs written here and `tests/faults/` the planted faults |
-| `signoff/` | the two configurations, the locked limits (with the lna and buffer corners for their coming configurations) and the pending list |
+| `signoff/` | the four configurations (`arlet`, `balance_core`, `lna`, `buffer`), the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures, records, plots and the scripts that draw the plots and the datasheet's tables |
 
 ## CPU time
