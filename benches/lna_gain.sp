@@ -2,8 +2,8 @@ arlet-duplex lna_gain: the LNA's voltage gain from RXP, RXN to CP, CN at 28 GHz
 * The LNA with its lumped degeneration and tank and its carried port routes,
 * driven from ideal sources at the route's far end. A servo holds the two
 * emitters at 8 mA, as the bias cell's replica loop does, and its 1 F keeps the
-* bases at AC ground. VCAS sits 1.25 V above the bases, as the cascode rail puts
-* it, through the rail's output resistance of about 1 kohm.
+* bases at AC ground. VCAS sits 1.25 V above the bases, about where the cascode
+* rail puts it, fed through 1 kohm. The cell's own 1 pF holds it at AC ground.
 .param selft=1
 .include benches/constants.spice
 .include spice/passives.spice

@@ -158,8 +158,8 @@ the least voltage on any HBT terminal is -6.1 uV. The cascode emitters were pull
 VSS before the 100 and 400 kohm returns went in (``doc/failures.rst``). The receiver draws
 at most 1.8 uA at 85 C with the reference current applied (powerdown_current).
 After release, while VCAS still lags CT, the largest cascode Vce is 1.39 to
-1.39 to
-1.44 V (rx_settle's record cascode_vce_release_max_v in the same run).
+1.45 V (rx_settle's record cascode_vce_release_max_v in the same run, at the
+cascodes' collector pins).
 
 Model
 -----
@@ -189,9 +189,9 @@ tenth of a C1 LSB in the reflection that sets isolation near 40 dB. The cause
 is open (``doc/failures.rst``). The records that rest on the model's balance
 network, the VSWR record and the compression record, quote this difference.
 
-The model's noise figure is 0.13 to 0.20 dB above the transistors'. It holds
+The model's noise figure is 0.23 to 0.28 dB above the transistors'. It holds
 the amplifier's noise as one input voltage, fitted with the input shorted, and
-no input noise current. The two compression points agree within 0.01 dB by
+no input noise current. The two compression points agree within 0.05 dB by
 construction: the tanh limit is fitted to the amplifier block's compression,
 and the transistor figure is that block's compression point referred to ANT
 through the transistor receiver's transfer at the same code.
@@ -317,7 +317,8 @@ from RXP, RXN to CP, CN at 28 GHz with its lumped tank and degeneration and its
 carried routes (``benches/lna_gain.sp``). Its limit comes from the plan's
 budget of 14 dB of power gain from the LNA's input to OUT at 85 C. The model
 bench's amplifier run (``benches/model_amplifier.sp``) at ss_hot, with lna and
-buffer extracted, gives that power gain as 15.07 dB where ``lna_gain`` gives
+buffer extracted, gives that power gain (the power in the 100 ohm load over
+the power that the LNA's input takes) as 15.07 dB where ``lna_gain`` gives
 11.32 dB, so the buffer, its load on the tank and the input conductance add
 3.75 dB, and 14 dB needs 10.25 dB from the LNA. The row
 buffer_output_resistance is the least real part of each output's impedance

@@ -1,6 +1,6 @@
 .. Written by doc/datasheet_table.py from build/signoff of the run named below.
 
-Model bench figures from the sign-off run of commit d5d4fc9 (.ci/run on a clean clone).
+Model bench figures from the sign-off run of commit 0650618 (.ci/run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -16,20 +16,20 @@ Model bench figures from the sign-off run of commit d5d4fc9 (.ci/run on a clean 
      - 115
      - 132
    * - gain, model (dB)
-     - 10.97
-     - 10.51
-     - 9.57
-     - 12.62
+     - 11.69
+     - 11.33
+     - 10.45
+     - 13.17
    * - gain, transistors (dB)
-     - 11.00
-     - 10.57
-     - 9.61
-     - 12.62
+     - 11.73
+     - 11.38
+     - 10.50
+     - 13.18
    * - gain error (dB)
-     - 0.035
-     - 0.057
-     - 0.044
-     - 0.008
+     - 0.032
+     - 0.056
+     - 0.043
+     - 0.007
    * - isolation at that code, model (dB)
      - 31.1
      - 39.8
@@ -41,35 +41,35 @@ Model bench figures from the sign-off run of commit d5d4fc9 (.ci/run on a clean 
      - 34.9
      - 32.6
    * - gain error at 26 GHz (dB)
-     - 0.57
-     - 0.64
-     - 0.66
-     - 0.44
-   * - gain error at 30 GHz (dB)
+     - 0.71
+     - 0.80
+     - 0.82
      - 0.56
-     - 0.61
-     - 0.62
-     - 0.42
+   * - gain error at 30 GHz (dB)
+     - 0.70
+     - 0.78
+     - 0.79
+     - 0.54
    * - noise figure, model (dB)
-     - 6.50
-     - 6.28
-     - 7.65
-     - 5.29
+     - 6.54
+     - 6.32
+     - 7.67
+     - 5.34
    * - noise figure, transistors (dB)
      - 6.29
-     - 6.09
-     - 7.40
+     - 6.08
+     - 7.39
      - 5.11
    * - input 1 dB compression, model (dBm)
-     - -9.28
-     - -9.23
-     - -8.04
-     - -11.21
+     - -10.18
+     - -10.20
+     - -9.05
+     - -11.37
    * - input 1 dB compression, transistors (dBm)
-     - -9.31
-     - -9.28
-     - -8.08
-     - -11.21
+     - -10.21
+     - -10.25
+     - -9.10
+     - -11.38
    * - code of the wideband isolation
      - 131
      - 99

@@ -67,13 +67,15 @@ The model bench (`model`) fits `veriloga/arlet_rx.va` at each corner from
 block runs on transistors at that corner and compares its gain at 28 GHz with
 the receiver's at the model's best code. The row `model_gain` holds it to 1 dB.
 
-In `.ci/run` on a clean clone of commit d5d4fc9 both configurations ended
-SIGNOFF PASS, and the datasheet's tables come from that run. On the extracted
-core with its returns, isolation is 33.1 to 35.5 dB at the four corners and at
-least 33.8 dB in the ten mismatch samples, gain 9.6 to 12.7 dB and the noise
-figure at most 7.4 dB. `signoff/pending` names what is still open: settling
-at a crossed corner outside the locked set, the code-change runs under TX that
-passed their time limit, and the LNA and buffer, which are not drawn yet.
+In `.ci/run` on a clean clone of commit 0650618 all four configurations ended
+SIGNOFF PASS, and the datasheet's tables come from that run. With
+balance_core, lna and buffer extracted, isolation is 33.1 to 35.5 dB at the
+four corners and at least 33.8 dB in the ten mismatch samples, gain 10.5 to
+13.2 dB, the noise figure at most 7.4 dB and the least mu 2.33. The LNA alone
+gives 11.32 to 13.15 dB against its 10.25 dB, and the buffer's least real
+output resistance is 31.3 ohm. `signoff/pending` names what is still open:
+settling at a crossed corner outside the locked set, and the code-change runs
+under TX that passed their time limit.
 
 Only SIGNOFF PASS is signed off. `signoff/pending` lists every item of the
 specification that is not met or not built, with its reason and best figure,
@@ -125,49 +127,46 @@ signed off.
 
 ## CPU time
 
-CPU time of one run of each bench at tt with the extracted core (user plus
-system, ngspice and Python together), measured with `/usr/bin/time` on
-`signoff sim signoff/arlet.toml BENCH --corner tt --samples 0 -j 1`, five
-benches side by side, before the composed search (commit ef5a38a, its
-extracted core) and after it (the extracted core with its ground returns).
-Other runs shared the machine both times, so the figures are rough.
+CPU time of one run of each bench at tt (user plus system, ngspice and Python
+together), measured with `/usr/bin/time` on
+`signoff sim signoff/CONFIGURATION.toml BENCH --corner tt --samples 0 -j 1`, in
+three columns: before the composed search (commit ef5a38a, its extracted core),
+after it (the extracted core with its ground returns, lna and buffer
+schematics), and with lna and buffer extracted too (the working tree of commit
+0650618, five to seven benches side by side). Other runs shared the machine
+each time, so the figures are rough.
 
-| bench | configuration | before (s) | after (s) | runs in one CI sign-off |
-|---|---|---|---|---|
-| rx_ac | arlet | 314 | 35 | 14 (four corners, ten mismatch samples) |
-| rx_stab | arlet | 363 | 67 | 4 |
-| duplex | arlet | 584 | 403 | 1 |
-| rx_settle | arlet | 472 | 680 | 4 |
-| rx_ip3 | arlet | 56 | 97 | 4 |
-| bank_stress | balance_core | 306 | 249 | 4 |
-| model | arlet | 61 | 83 | 4, and once more for the planted mirror fault |
-| rx_dc | arlet | 24 | 29 | 8 (two temperatures) |
-| rx_pd | arlet | 19 | 19 | 8 (with the planted fault's rerun) |
-| rx_power | arlet | 14 | 12 | 2 (with the planted fault's rerun) |
-| bias_loop | arlet | 13 | 13 | 4 |
+| bench | configuration | before (s) | after (s) | lna and buffer extracted (s) | runs in one CI sign-off |
+|---|---|---|---|---|---|
+| rx_ac | arlet | 314 | 35 | 25 | 14 (four corners, ten mismatch samples) |
+| rx_stab | arlet | 363 | 67 | 42 | 4 |
+| duplex | arlet | 584 | 403 | 234 | 1 |
+| rx_settle | arlet | 472 | 680 | 398 | 4 |
+| rx_ip3 | arlet | 56 | 97 | 58 | 4 |
+| bank_stress | balance_core | 306 | 249 | not rerun, core unchanged | 4 |
+| model | arlet | 61 | 83 | 54 | 4, and once more for the planted mirror fault |
+| rx_dc | arlet | 24 | 29 | 19 | 8 (two temperatures) |
+| rx_pd | arlet | 19 | 19 | 10 | 8 (with the planted fault's rerun) |
+| rx_power | arlet | 14 | 12 | 9 | 2 (with the planted fault's rerun) |
+| bias_loop | arlet | 13 | 13 | 9 | 4 |
+| lna_gain | lna | | | 2 | 4 |
+| buffer_output | buffer | | | 2 | 4 |
 
 The "before" figures of the first five come from runs of commit ef5a38a made
-beside each other for this table, and those of the others from the README of
-that commit, measured the same way. bank_stress now sweeps three drive levels
-instead of five.
+beside each other, and those of the others from the README of that commit,
+measured the same way. bank_stress now sweeps three drive levels instead of
+five. The extracted LNA and buffer cost no CPU that we can see: every bench
+took less than in the column before. We have not traced why. That column was
+measured in another session, with other runs on the machine. At tt the power-down operating point of `rx_settle` now comes from its
+ramped-transient fallback (`doc/failures.rst`), which is part of its 398 s.
 
-The search now costs about 20 s of each bench: 256 operating points of the
-balance network alone, which converge directly, and three AC runs of the rest
-of the receiver, whose operating point still takes gmin stepping
-(`doc/failures.rst`). `rx_settle` and `rx_ip3` now run at the searched code
-(115 at tt) rather than at code 135, and their transients cost more there. A
-30 ns trial of rx_settle's transient at code 115 took 194 s with the extracted
-core and 147 s with the core's schematic, so the extraction's capacitance costs
-about a third of the transient's time.
-
-`.ci/run` on a clean clone of commit d5d4fc9 took 18 minutes 39 s of wall time
-and 87 minutes of user CPU on 8 cores, with nothing else running, against 24 to
-39 minutes before the composed search. On commit 376e126, which changed only
-documents, it took 17 minutes 52 s, and every row's figure equalled the
-d5d4fc9 run's. The four rx_settle runs start about two
-minutes in, after the install, the build and the unit tests, and are the last
-to end, at about 17 minutes, because they share the cores with every other
-bench. The planted faults take the last two minutes.
+`.ci/run` on a clean clone of commit 0650618 took 11 minutes 17 s of wall time
+on 8 cores with nothing else running, against 17 minutes 52 s to 19 minutes
+39 s for the last three runs before the LNA and buffer were drawn (commits
+d5d4fc9, 376e126 and 2125e4f). The receiver's rows took 543 s of that and its
+planted faults 107 s. Beside it, balance_core's configuration took about
+four minutes, most of it bank_stress, and lna's and buffer's about half a
+minute each, most of it the kit's DRC.
 
 The IIP3 figures moved by up to 0.16 dB (at ss_hot) between earlier runs when
 only the order of the bench's source lines changed. The third-order products
