@@ -223,8 +223,8 @@ Records
 -------
 
 The records too long for CI are under ``doc/records``, each with the run that
-made it. All of them were made with lna and buffer as schematics, before they
-were drawn.
+made it. All but the crossed-corner record were made with lna and buffer as
+schematics, before they were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -270,10 +270,9 @@ were drawn.
        bench's 60-minute limit and have no result
    * - ``crossed_corners.rst``
      - ``make crossed``
-     - transistors, extracted core
-     - every block's shortest benches at four crossed corners, met except
-       settling at ff, 85 C, 2.375 V, which has no power-down operating point
-       with self-heating on, in the run before the ground returns
+     - transistors, extracted blocks
+     - every block's shortest benches at four crossed corners, all met, with
+       settling 6.7 to 9.4 ns
 
 Drawn blocks
 ------------
@@ -448,14 +447,12 @@ Not covered
   between the blocks are not drawn yet.
 - The model's balance network has no ground return and differs from the
   transistors' in isolation at its own code by several dB.
-- The VSWR, compression, bank and crossed-corner records were made before the
-  ground returns and before the LNA and buffer were drawn, and have not been
-  made again.
+- The VSWR, compression and bank records were made before the ground returns
+  and before the LNA and buffer were drawn, and have not been made again.
 - Noise is from ngspice's .noise. Devices are silent in the transients.
 - The operating point takes gmin stepping at every corner, and the power-down
   operating point of ``rx_settle`` falls back to a ramped transient where that
   fails (``doc/failures.rst``).
-- Settling at ff, 85 C and 2.375 V, outside the locked corners, has no figure.
 - The TX rating of +10 dBm leaves 0.17 to 0.24 V of margin on the bank's
   switches. The +15 dBm of the reference thesis "Ka-band Full Duplex System with
   Electrical Balance Duplexer" (Section 3.2) is not reached.

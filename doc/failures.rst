@@ -204,11 +204,12 @@ operating point converges at every locked corner. ``option rshunt``,
 ``noopiter``, larger iteration limits, a nodeset on IREF and a resistor from
 each cascode emitter to VSS did not help.
 
-``make crossed`` (``doc/records/crossed_corners.rst``) still finds no such
+``make crossed`` (``doc/records/crossed_corners.rst``) still found no such
 operating point at ff, 85 C and 2.375 V (x_ff_hot_low), where rx_pd, which
-enters power-down from the biased state, meets its row. That settling figure
-stays open in ``signoff/pending`` until the receiver's operating point is
-mended.
+enters power-down from the biased state, met its row. Since the ramped
+transient became ``rx_settle``'s fallback (Power-down operating point with the
+route inductors, below), the receiver settles there in 7.3 ns, in the record's
+run with the blocks extracted.
 
 Verilog-A windings stalled the model's transient
 ------------------------------------------------

@@ -74,7 +74,8 @@ set inner [expr {$centre + $strip_west}]
 set outer [expr {$centre + $strip_east}]
 
 # Substrate ties on every side of both rings, which the PCell leaves without contacts.
-# The side that input device and cascode share is drawn twice.
+# The side that input device and cascode share is drawn twice. Magic warns that parent and
+# child disagree on pSD there, since the rings come from read-only GDS. The kit's DRC passes.
 lassign $ring ring_u ring_south ring_north ring_width
 foreach y [list $input_y $cascode_y] {
     set y0 [expr {$y + $ring_south}]

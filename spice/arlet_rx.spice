@@ -47,7 +47,7 @@ Xle_n EN_LUMPED EMITTER_GROUND inductor l={degeneration}
 Xemitter_common EMITTER_GROUND VSS inductor l={lna_emitter_common} $ shared return, likewise
 Xcollector_p CP_PIN CP inductor l={lna_collector} $ collector route, likewise
 Xcollector_n CN_PIN CN inductor l={lna_collector}
-Xtank_p VDD CP inductor l={tank} $ with the 200 ohm loads, 10 to 12 dB at 28 GHz
+Xtank_p VDD CP inductor l={tank} $ with the 200 ohm loads, 10.5 to 13 dB at 28 GHz
 Xtank_n VDD CN inductor l={tank}
 .ends lna_passives
 

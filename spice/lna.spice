@@ -22,6 +22,6 @@ XC1 VCAS VSS cap_cmim w=26u l=26u $ 1 pF, under the 1.7 pF that VCAS settling al
 
 * tank loads to VDD set gain and bandwidth, and damp the common mode too,
 * which a resistor across the collectors would leave at the full tank Q
-XR1 CP VDD VSS rppd w=2u l=1.3u b=0 $ 200 ohm, about 11 dB receiver gain at tt
+XR1 CP VDD VSS rppd w=2u l=1.3u b=0 $ 200 ohm, about 12 dB receiver gain at tt
 XR2 CN VDD VSS rppd w=2u l=1.3u b=0 $ as XR1
 .ends lna

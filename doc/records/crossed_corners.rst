@@ -42,25 +42,25 @@ and signoff reported: Not a sign-off. Extracted netlists; runs in build/crossed/
    * - bank_stress
      - at most 1.6
      - x_ss_cold_high
-     - 1.469 V
+     - 1.454 V
      - layout
      - met
    * - bank_stress
      - at most 1.6
      - x_ff_hot_low
-     - 1.36 V
+     - 1.347 V
      - layout
      - met
    * - bank_stress
      - at most 1.6
      - x_ss_fast_passives
-     - 1.366 V
+     - 1.352 V
      - layout
      - met
    * - bank_stress
      - at most 1.6
      - x_ff_slow_passives
-     - 1.482 V
+     - 1.441 V
      - layout
      - met
 
@@ -68,7 +68,7 @@ The run was::
 
     signoff sim benches/crossed/arlet.toml bias_loop rx_pd rx_dc rx_ip3 rx_settle --corner x_ss_cold_high,x_ff_hot_low,x_ss_fast_passives,x_ff_slow_passives --out build/crossed/arlet -j 8
 
-and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in build/crossed/arlet/spec
+and signoff reported: Not a sign-off. Schematic of bias; runs in build/crossed/arlet/spec
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +79,30 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
      - Value
      - Netlist
      - Result
+   * - settling
+     - at most 50
+     - x_ss_cold_high
+     - 8.512 ns
+     - schematic
+     - met
+   * - settling
+     - at most 50
+     - x_ff_hot_low
+     - 7.285 ns
+     - schematic
+     - met
+   * - settling
+     - at most 50
+     - x_ss_fast_passives
+     - 9.43 ns
+     - schematic
+     - met
+   * - settling
+     - at most 50
+     - x_ff_slow_passives
+     - 6.732 ns
+     - schematic
+     - met
    * - powerdown_current
      - at most 10
      - x_ss_cold_high temp=85
@@ -88,7 +112,7 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
    * - powerdown_current
      - at most 10
      - x_ff_hot_low temp=85
-     - 1.608 uA
+     - 1.607 uA
      - schematic
      - met
    * - powerdown_current
@@ -106,13 +130,13 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
    * - hbt_vce
      - at most 1.5
      - x_ss_cold_high temp=-20 vdd=2.625
-     - 1.331 V
+     - 1.33 V
      - schematic
      - met
    * - hbt_vce
      - at most 1.5
      - x_ss_cold_high temp=85 vdd=2.625
-     - 1.404 V
+     - 1.403 V
      - schematic
      - met
    * - hbt_vce
@@ -136,7 +160,7 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
    * - hbt_vce
      - at most 1.5
      - x_ss_fast_passives temp=85 vdd=2.625
-     - 1.382 V
+     - 1.381 V
      - schematic
      - met
    * - hbt_vce
@@ -154,98 +178,74 @@ and signoff reported: Not a sign-off. Schematic of lna, buffer, bias; runs in bu
    * - bias_stability
      - at least 45
      - x_ss_cold_high
-     - 68.33 deg
+     - 68.23 deg
      - schematic
      - met
    * - bias_stability
      - at least 45
      - x_ff_hot_low
-     - 61.79 deg
+     - 61.69 deg
      - schematic
      - met
    * - bias_stability
      - at least 45
      - x_ss_fast_passives
-     - 70.37 deg
+     - 70.26 deg
      - schematic
      - met
    * - bias_stability
      - at least 45
      - x_ff_slow_passives
-     - 59.61 deg
+     - 59.52 deg
      - schematic
-     - met
-   * - iip3
-     - at least -12
-     - x_ss_cold_high
-     - 0.8754 dBm
-     - schematic
-     - printed
-   * - iip3
-     - at least -12
-     - x_ff_hot_low
-     - -0.2579 dBm
-     - schematic
-     - printed
-   * - iip3
-     - at least -12
-     - x_ss_fast_passives
-     - 0.265 dBm
-     - schematic
-     - printed
-   * - iip3
-     - at least -12
-     - x_ff_slow_passives
-     - 0.496 dBm
-     - schematic
-     - printed
-   * - settling
-     - at most 50
-     - x_ss_cold_high
-     - 8.554 ns
-     - run output
-     - met
-   * - settling
-     - at most 50
-     - x_ff_hot_low
-     - ngspice: Error: Transient op failed, timestep too small (spec/rx_settle/x_ff_hot_low/run.log)
-     - 
-     - no value
-   * - settling
-     - at most 50
-     - x_ss_fast_passives
-     - 9.368 ns
-     - run output
-     - met
-   * - settling
-     - at most 50
-     - x_ff_slow_passives
-     - 6.893 ns
-     - run output
      - met
    * - transient_gain
      - at least 7
      - x_ss_cold_high
+     - 11.54 dB
+     - schematic
+     - met
+   * - transient_gain
+     - at least 7
+     - x_ff_hot_low
+     - 12.39 dB
+     - schematic
+     - met
+   * - transient_gain
+     - at least 7
+     - x_ss_fast_passives
      - 11.76 dB
-     - run output
-     - met
-   * - transient_gain
-     - at least 7
-     - x_ff_hot_low
-     - ngspice: Error: Transient op failed, timestep too small (spec/rx_settle/x_ff_hot_low/run.log)
-     - 
-     - no value
-   * - transient_gain
-     - at least 7
-     - x_ss_fast_passives
-     - 11.64 dB
-     - run output
+     - schematic
      - met
    * - transient_gain
      - at least 7
      - x_ff_slow_passives
-     - 12.43 dB
-     - run output
+     - 12.12 dB
+     - schematic
      - met
+   * - iip3
+     - at least -12
+     - x_ss_cold_high
+     - 1.732 dBm
+     - schematic
+     - printed
+   * - iip3
+     - at least -12
+     - x_ff_hot_low
+     - 0.05017 dBm
+     - schematic
+     - printed
+   * - iip3
+     - at least -12
+     - x_ss_fast_passives
+     - 0.6528 dBm
+     - schematic
+     - printed
+   * - iip3
+     - at least -12
+     - x_ff_slow_passives
+     - 1.144 dBm
+     - schematic
+     - printed
 
-2 values missed their limit or gave no value.
+0 values missed their limit or gave no value.

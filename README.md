@@ -74,8 +74,7 @@ four corners and at least 33.8 dB in the ten mismatch samples, gain 10.5 to
 13.2 dB, the noise figure at most 7.4 dB and the least mu 2.33. The LNA alone
 gives 11.32 to 13.15 dB against its 10.25 dB, and the buffer's least real
 output resistance is 31.3 ohm. `signoff/pending` names what is still open:
-settling at a crossed corner outside the locked set, and the code-change runs
-under TX that passed their time limit.
+the code-change runs under TX that passed their time limit.
 
 Only SIGNOFF PASS is signed off. `signoff/pending` lists every item of the
 specification that is not met or not built, with its reason and best figure,
