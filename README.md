@@ -162,7 +162,10 @@ ramped-transient fallback (`doc/failures.rst`), which is part of its 398 s.
 `.ci/run` on a clean clone of commit 0650618 took 11 minutes 17 s of wall time
 on 8 cores with nothing else running, against 17 minutes 52 s to 19 minutes
 39 s for the last three runs before the LNA and buffer were drawn (commits
-d5d4fc9, 376e126 and 2125e4f). The receiver's rows took 543 s of that and its
+d5d4fc9, 376e126 and 2125e4f). On commit 9838be7, which changed only
+documents, comments and the crossed-corner record, it took 10 minutes 42 s and
+54 minutes of user CPU, and every figure of the four configurations equalled
+the 0650618 run's. The receiver's rows took 543 s of that and its
 planted faults 107 s. Beside it, balance_core's configuration took about
 four minutes, most of it bank_stress, and lna's and buffer's about half a
 minute each, most of it the kit's DRC.
