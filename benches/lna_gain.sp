@@ -8,8 +8,6 @@ arlet-duplex lna_gain: the LNA's voltage gain from RXP, RXN to CP, CN at 28 GHz
 .include benches/constants.spice
 .include spice/passives.spice
 .include spice/arlet_rx.spice
-.csparam tank = {tank}
-.csparam inductor_q = {inductor_q}
 Xdut RXP_PIN RXN_PIN EP_DUT EN_DUT CP_PIN CN_PIN VCAS VDD 0 lna
 Xpassives RXP RXP_PIN RXN RXN_PIN EP EN CP_PIN CN_PIN CP CN VDD 0 lna_passives
 Vvdd VDD 0 {vdd}
@@ -33,6 +31,10 @@ Vin_n RXN BASE_N dc 0 ac 0.5 180
 Iload_p 0 CP dc 0 ac 0
 Iload_n 0 CN dc 0 ac 0
 
+* a copy of one tank, whose admittance is taken out of the load
+Xtank_reference TANK_REFERENCE 0 inductor l={tank}
+Itank_reference 0 TANK_REFERENCE dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -54,10 +56,10 @@ alter Vin_n acmag = 0
 alter Iload_p acmag = 1
 alter Iload_n acmag = 1
 alter Iload_n acphase = 180
+alter Itank_reference acmag = 1
 ac lin 1 $&carrier $&carrier
 let omega = 2 * pi * carrier
-let tank_r = omega * tank / inductor_q
-let y_tank = 1 / (tank_r + j(omega * tank))
+let y_tank = 1 / v(TANK_REFERENCE)
 let y_side = 2 / (v(CP) - v(CN)) - y_tank
 let load_r_ohm = 1 / real(y_side)
 let load_c_ff = imag(y_side) / omega * 1e15

@@ -151,8 +151,9 @@ proc larger {name} {
 }
 set carried [list buffer_input [larger input] buffer_output [larger output]]
 # The follower's emitter up to its series rppd is one node to Magic, so the top level can't
-# carry it. In a schematic run with an inductor added there, 10 pH moved the receiver's gain
-# by at most 0.040 dB at tt, ss_hot and ff_cold, so 20 pH stays under 0.1 dB.
+# carry it. In a schematic run with an inductor added there, 10 pH moved the gain from the
+# LNA's input to OUT by at most 0.040 dB at tt, ss_hot and ff_cold, so 20 pH stays under
+# 0.1 dB.
 set internal [list buffer_follower_emitter [larger follower_emitter] buffer_sink_collector [larger sink_collector]]
 report_routes buffer $carried $internal 20.0
 

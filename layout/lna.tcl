@@ -204,8 +204,9 @@ set cascode_base_ph [section [expr {2 * ($tab_u + 0.4) - $plate_edge - $outer}] 
 
 set carried [list lna_base $base_ph lna_emitter_loop $emitter_loop_ph lna_emitter_common $emitter_common_ph \
     lna_collector $collector_ph]
-# In a schematic run with an inductor added, 10 pH on either internal net moved the
-# receiver's gain by at most 0.040 dB at tt, ss_hot and ff_cold, so 20 pH stays under 0.1 dB.
+# In a schematic run with an inductor added, 10 pH on either internal net moved the gain
+# from the LNA's input to OUT by at most 0.040 dB at tt, ss_hot and ff_cold, so 20 pH
+# stays under 0.1 dB.
 set internal [list lna_cascode_node $node_ph lna_cascode_base $cascode_base_ph]
 report_routes lna $carried $internal 20.0
 
